@@ -1,0 +1,28 @@
+# cacheref: netlists, benches, tests and sign-off
+SHELL := /bin/bash
+PYTHON ?= python3
+CELLS := cr_pnp8 cr_res cr_trim cr_mirror cr_amp cr_startup
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORNER ?= tt
+
+.PHONY: all netlist schematics reference test signoff clean
+
+all: netlist
+
+# The regular schematics are typed out by their scripts
+xschem/cr_pnp8.sch: scripts/gen_pnp8.py
+	$(PYTHON) $<
+xschem/cr_res.sch: scripts/gen_res.py
+	$(PYTHON) $<
+schematics: xschem/cr_pnp8.sch xschem/cr_res.sch
+
+# xschem needs a ~/.xschem folder, or some runs exit 1 with no netlist
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../build/netlist $*.sch
+	@test -s $@ || { echo "no netlist for $*" >&2; exit 1; }
+
+netlist: $(NETLISTS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+* cacheref: the core and the macro above the leaf cells
+
+* Core with the loop open at the mirror gate: GAMP is the amplifier's stage-2 output,
+* GMIR the gate of the PMOS mirror. The macro joins them; the loop bench probes between.
+.subckt cacheref_core VDD VSS VREF GAMP GMIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+xmir VDD GMIR A B VREF TAIL cr_mirror
+xamp B A TAIL GAMP VDD VSS cr_amp
+xpnp A EB VSS cr_pnp8
+xres A B EB VREF S4 S3 S2 S1 S0 VSS cr_res
+xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4 S3 S2 S1 S0 VDD VSS cr_trim
+xsu VREF GMIR VDD VSS cr_startup
+
+* Estimated wire loads, one group a block; a group goes when its block is drawn and extracted
+* cr_pnp8: emitter straps across the 3x3 array
+cw_pnp_a A VSS 15f
+cw_pnp_eb EB VSS 20f
+* cr_res: strip-to-strip jumpers of R1, R2a, R2b, R3 and the segment taps
+cw_res_a A VSS 25f
+cw_res_b B VSS 25f
+cw_res_eb EB VSS 10f
+cw_res_vref VREF VSS 30f
+cw_res_s S4 VSS 10f
+* cr_mirror: gate bus across M0..M4 and the three drains
+cw_mir_g GMIR VSS 20f
+cw_mir_tail TAIL VSS 5f
+* cr_amp: inputs, tail and stage-2 output
+cw_amp_tail TAIL VSS 5f
+cw_amp_g GAMP VSS 10f
+.ends
+
+* The macro: the loop closed at the mirror gate
+.subckt cacheref VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+xcore VDD VSS VREF G G TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cacheref_core
+.ends
