@@ -24,5 +24,16 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 netlist: $(NETLISTS)
 
+# Tests of the project's own code and measurements
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+# The main job: the macro at typical, started by a supply ramp, trimmed at 27 C
+reference: netlist
+	signoff sim signoff/cacheref.toml trim --corner tt
+
+signoff: netlist
+	signoff run signoff/cacheref.toml
+
 clean:
 	rm -rf build

@@ -1,0 +1,54 @@
+"""The working-state check of benches/working.ctl on forced operating points."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "working_point.sp"
+
+
+def check(vref, vb, veb, folder):
+    deck = CASE.read_text().replace(".param vref_v=0.6 vb_v=0.658 veb_v=0.604", f".param vref_v={vref} vb_v={vb} veb_v={veb}")
+    deck = deck.replace("../../benches/working.ctl", str(ROOT / "benches" / "working.ctl"))
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    text = done.stdout + done.stderr
+    if re.search(r"(?m)^Error: not the working state", text):
+        return False
+    if re.search(r"(?m)^working state: VREF", text):
+        return True
+    raise AssertionError(f"the check printed neither verdict:\n{text}")
+
+
+def test_working_point_passes(tmp_path):
+    assert check(0.6, 0.658, 0.604, tmp_path)
+
+
+def test_weak_state_fails(tmp_path):
+    # A = B = 0.45 V with the pnp nearly off: VREF 0.22 V, nothing across R1
+    assert not check(0.22, 0.45, 0.45, tmp_path)
+
+
+@pytest.mark.parametrize("vref, vb, veb", [
+    (0.49, 0.658, 0.604),   # VREF just under 0.50 V, R1 fine
+    (0.6, 0.640, 0.604),    # VREF fine, 36 mV across R1
+    (0.6, 0.604, 0.658),    # R1 drop of the wrong sign
+])
+def test_each_condition_alone_fails(vref, vb, veb, tmp_path):
+    assert not check(vref, vb, veb, tmp_path)
+
+
+def test_edges_pass(tmp_path):
+    assert check(0.501, 0.645, 0.604, tmp_path)
+
+
+def test_missing_value_fails(tmp_path):
+    deck = CASE.read_text().replace("let ws_r1 = v(b) - v(eb)\n", "")
+    deck = deck.replace("../../benches/working.ctl", str(ROOT / "benches" / "working.ctl"))
+    (tmp_path / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert re.search(r"(?m)^Error: not the working state", done.stdout)
+    assert not re.search(r"(?m)^working state:", done.stdout)
