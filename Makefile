@@ -14,7 +14,9 @@ xschem/cr_pnp8.sch: scripts/gen_pnp8.py
 	$(PYTHON) $<
 xschem/cr_res.sch: scripts/gen_res.py
 	$(PYTHON) $<
-schematics: xschem/cr_pnp8.sch xschem/cr_res.sch
+xschem/cr_trim.sch: scripts/gen_trim.py
+	$(PYTHON) $<
+schematics: xschem/cr_pnp8.sch xschem/cr_res.sch xschem/cr_trim.sch
 
 # xschem needs a ~/.xschem folder, or some runs exit 1 with no netlist
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc

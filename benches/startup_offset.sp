@@ -1,0 +1,63 @@
+cacheref start-up with an emulated amplifier input error
+.include trim_pins.inc
+.param vdd=1.8
+.param tramp=10u
+
+* Input error 3 sigma: amplifier offset 0.6 mV and the M1/M2 ratio error e I Z_B
+* (sigma(e) 1.36 % from 100 mismatch draws of cr_mirror at 0.88 uA, Z_B 160 k,
+* so 1.96 mV), together 2.05 mV. A positive vos lifts INP over B, so the amplifier
+* reads too much current and leans towards the weak state; a negative one the other way.
+.param vos=6m
+
+* the core of cacheref_core, with vos in series with INP and the loop closed at G
+.subckt cacheref_os VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+xmir VDD G A B VREF TAIL cr_mirror
+vos BOS B dc {vos}
+xamp BOS A TAIL G VDD VSS cr_amp
+xpnp A EB VSS cr_pnp8
+xres A B EB VREF S4 S3 S2 S1 S0 VSS cr_res
+xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4 S3 S2 S1 S0 VDD VSS cr_trim
+xsu VREF G VDD VSS cr_startup
+cw_pnp_a A VSS 15f
+cw_pnp_eb EB VSS 20f
+cw_res_a A VSS 25f
+cw_res_b B VSS 25f
+cw_res_eb EB VSS 10f
+cw_res_vref VREF VSS 30f
+cw_res_s S4 VSS 10f
+cw_mir_g G VSS 20f
+cw_mir_tail TAIL VSS 5f
+cw_amp_tail TAIL VSS 5f
+cw_amp_g G VSS 10f
+.ends
+
+vsup vdd_src 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+rsup vdd_src vdd 10
+
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cacheref_os
+cload vref 0 2p
+
+* carry tramp and vos into the control block
+vtramp tramp_node 0 {tramp}
+vvos vos_node 0 {vos}
+
+.nodeset v(vref)=0.6 v(xdut.g)={vdd-0.75} v(xdut.a)=0.65 v(xdut.b)=0.7 v(xdut.eb)=0.64
+
+.control
+op
+* The loop holds B at A - vos, so the drop across R1 is VT ln 8 - vos (39 mV at -20 C
+* with vos = 6 mV). The checks are made on the drop without the emulated error.
+let su_vos = v(vos_node)
+let ws_vref = v(vref)
+let ws_r1 = v(xdut.b) - v(xdut.eb) + su_vos
+.include working.ctl
+set su_final = $&ws_vref
+
+let su_tstop = v(tramp_node) + 400e-6
+tran 0.1u $&su_tstop
+let su_vdd = v(vdd)
+let su_vref = v(vref)
+let su_r1 = v(xdut.b) - v(xdut.eb) + op1.su_vos
+.include startup_measure.ctl
+.endc
+.end

@@ -1,0 +1,25 @@
+start-up measurement: VREF hangs at 0.3 V with nothing across R1
+* the DC point is a working one; the transient stays in the weak state
+vsup vdd_src 0 dc 1.8 pwl(0 0 10u 1.8)
+rsup vdd_src vdd 10
+rload vdd 0 1meg
+vb b 0 dc 0.658 pwl(0 0 10u 0.61)
+veb eb 0 dc 0.604 pwl(0 0 10u 0.61)
+rr1 b eb 127k
+vr vref_src 0 dc 0.6 pwl(0 0 20u 0.3)
+rr vref_src vref 1
+cr vref 0 1f
+.control
+set num_threads=1
+op
+let ws_vref = v(vref)
+let ws_r1 = v(b) - v(eb)
+.include ../../benches/working.ctl
+set su_final = $&ws_vref
+tran 0.1u 409u
+let su_vdd = v(vdd)
+let su_vref = v(vref)
+let su_r1 = v(b) - v(eb)
+.include ../../benches/startup_measure.ctl
+.endc
+.end

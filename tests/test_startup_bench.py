@@ -1,0 +1,48 @@
+"""The settling measurement of benches/startup_measure.ctl on waveforms with known answers."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run(case, folder):
+    deck = (CASES / case).read_text()
+    for name in ("working.ctl", "startup_measure.ctl"):
+        deck = deck.replace(f"../../benches/{name}", str(ROOT / "benches" / name))
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    text = done.stdout + done.stderr
+    found = re.findall(r"(?m)^settle_us = (\S+)", text)
+    failed = re.search(r"(?m)^Error: no settled start-up", text) is not None
+    return found, failed, text
+
+
+# VDD crosses 1.62 V at 9.0 us in every case; the band is 0.594-0.606 V
+@pytest.mark.parametrize("case, settle", [
+    ("startup_overshoot.sp", 69.4 - 9.0),    # upper edge crossed last
+    ("startup_undershoot.sp", 98.8 - 9.0),   # lower edge last; the upper one at 40.9 us
+    ("startup_early.sp", 0.0),               # settled before VDD reached 1.62 V
+])
+def test_known_settle_time(case, settle, tmp_path):
+    found, failed, text = run(case, tmp_path)
+    assert not failed, text
+    assert len(found) == 1, text
+    assert float(found[0]) == pytest.approx(settle, abs=0.15)
+
+
+@pytest.mark.parametrize("case", [
+    "startup_weak.sp",         # hangs at 0.3 V, nothing across R1
+    "startup_slow.sp",         # tail cut off 1.3 % low
+    "startup_low_supply.sp",   # VDD stops at 1.5 V
+    "startup_no_final.sp",     # no DC point, so no final value
+    "startup_no_vref.sp",      # VREF waveform missing
+])
+def test_unsettled_or_garbled_fails(case, tmp_path):
+    found, failed, text = run(case, tmp_path)
+    assert failed, text
+    assert not found, text
