@@ -1,7 +1,7 @@
 # cacheref: netlists, benches, tests and sign-off
 SHELL := /bin/bash
 PYTHON ?= python3
-CELLS := cr_pnp8 cr_res cr_trim cr_mirror cr_amp cr_startup
+CELLS := cr_pnp8 cr_res cr_trim cr_mirror cr_amp cr_startup cr_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 

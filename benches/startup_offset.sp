@@ -17,7 +17,8 @@ xamp BOS A TAIL G VDD VSS cr_amp
 xpnp A EB VSS cr_pnp8
 xres A B EB VREF S4 S3 S2 S1 S0 VSS cr_res
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4 S3 S2 S1 S0 VDD VSS cr_trim
-xsu VREF G VDD VSS cr_startup
+xsu VREF G B VDD VSS cr_startup
+xfilt VREF VSS cr_filter
 cw_pnp_a A VSS 15f
 cw_pnp_eb EB VSS 20f
 cw_res_a A VSS 25f

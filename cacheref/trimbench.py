@@ -10,7 +10,7 @@ from cacheref import trim
 from cacheref.ngspice import NgspiceError, session
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("cr_pnp8", "cr_res", "cr_trim", "cr_mirror", "cr_amp", "cr_startup")
+CELLS = ("cr_pnp8", "cr_res", "cr_trim", "cr_mirror", "cr_amp", "cr_startup", "cr_filter")
 T_TRIM = 27                    # C, production trim
 VDD_TRIM = 1.8                 # V, tester supply whatever the corner
 VDD_CHECK = (1.62, 1.8, 1.98)  # V, after trim, plus the corner's vdd

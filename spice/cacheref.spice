@@ -8,7 +8,8 @@ xamp B A TAIL GAMP VDD VSS cr_amp
 xpnp A EB VSS cr_pnp8
 xres A B EB VREF S4 S3 S2 S1 S0 VSS cr_res
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4 S3 S2 S1 S0 VDD VSS cr_trim
-xsu VREF GMIR VDD VSS cr_startup
+xsu VREF GMIR B VDD VSS cr_startup
+xfilt VREF VSS cr_filter
 
 * Estimated wire loads, one group a block; a group goes when its block is drawn and extracted
 * cr_pnp8: emitter straps across the 3x3 array
