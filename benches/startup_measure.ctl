@@ -28,5 +28,5 @@ if su_ok eq 1
   let settle_us = 1e6*abs(su_dt)*(su_dt gt 0)
   print settle_us
 else
-  echo "Error: no settled start-up: VDD top $&su_vtop V, VREF end $&su_vend V against $&su_vfinal V, R1 drop $&su_r1end V"
+  echo "Circuit failed: no settled start-up: VDD top $&su_vtop V, VREF end $&su_vend V against $&su_vfinal V, R1 drop $&su_r1end V"
 end

@@ -16,7 +16,8 @@ meas tran idd_a avg i(vsup) from=350u to=400u
 meas tran ws_vref find v(vref) at=400u
 meas tran vref_pp pp v(vref) from=350u to=400u
 if vref_pp gt 1m
-  echo "Error: VREF still moves by $&vref_pp V over the averaging window"
+  echo "Circuit failed: VREF still moves by $&vref_pp V over the averaging window"
+  quit
 end
 meas tran vb find v(xdut.xcore.b) at=400u
 meas tran veb find v(xdut.xcore.eb) at=400u

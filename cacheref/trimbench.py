@@ -61,8 +61,15 @@ rtrim0 trim0_src trim0 1k
 """
 
 
+FIGURES = ("in_range", "code", "vref_err_pct", "tc_ppm", "pred_err_pct", "vref_trim")
+
+
 class BenchError(RuntimeError):
     pass
+
+
+class CircuitFailure(BenchError):
+    """The circuit did not do its job (no working state, no settling): the rows fail, the bench ran."""
 
 
 def box_ppm(values, ref=trim.TARGET, span=SPAN_C):
@@ -99,11 +106,11 @@ def end_state(times, vref, vb, veb, settle_from=SETTLE_FROM):
     if len(late) < 2:
         raise BenchError(f"transient ends before {settle_from * 1e6:.0f} us")
     if max(late) - min(late) > SETTLE_V:
-        raise BenchError(f"VREF still moves {(max(late) - min(late)) * 1e3:.3g} mV "
+        raise CircuitFailure(f"VREF still moves {(max(late) - min(late)) * 1e3:.3g} mV "
                          f"after {settle_from * 1e6:.0f} us")
     v, r1 = vref[-1], vb[-1] - veb[-1]
     if v < WS_VREF or r1 < WS_R1:
-        raise BenchError(f"not the working state: VREF = {v:.4g} V, R1 drop = {r1:.4g} V")
+        raise CircuitFailure(f"not the working state: VREF = {v:.4g} V, R1 drop = {r1:.4g} V")
     return v
 
 
@@ -130,7 +137,7 @@ class Sample:
                 v = end_state(ng.vector("time"), ng.vector("v(vref)"),
                               ng.vector("v(xdut.xcore.b)"), ng.vector("v(xdut.xcore.eb)"))
             except BenchError as e:
-                raise BenchError(f"{where}: {e}") from None
+                raise type(e)(f"{where}: {e}") from None
             print(f"{where}: VREF {v:.7f} V", file=sys.stderr)
             if again and abs(v - self.points[key]) > REPEAT_V:
                 raise BenchError(f"{where}: VREF {v:.7f} V again, {self.points[key]:.7f} V first: "
@@ -192,7 +199,13 @@ def main():
     start = time.time()
     try:
         figures = run()
-    except (BenchError, NgspiceError, trim.TrimError, OSError) as e:
+    except (CircuitFailure, trim.TrimError) as e:
+        # No figure of this sample has a value, so each of its rows fails.
+        print(f"Circuit failed: trim bench: {e}")
+        for name in FIGURES:
+            print(f"{name} = failed")
+        return 0
+    except (BenchError, NgspiceError, OSError) as e:
         print(f"Error: trim bench: {e}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -18,7 +18,7 @@ def run(case, folder):
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     text = done.stdout + done.stderr
     found = re.findall(r"(?m)^settle_us = (\S+)", text)
-    failed = re.search(r"(?m)^Error: no settled start-up", text) is not None
+    failed = re.search(r"(?m)^Circuit failed: no settled start-up", text) is not None
     return found, failed, text
 
 

@@ -230,3 +230,31 @@ def test_sample_repeat_catches_a_new_draw():
     part.vref(31, 1.8, 27, 1)
     with pytest.raises(BenchError, match="changed across reset"):
         part.vref(0, 1.8, 27, 1, again=True)
+
+
+def test_circuit_failure_leaves_every_figure_without_a_value(monkeypatch, capsys):
+    def stuck():
+        raise tb.CircuitFailure("code 0, 1.8 V, 27 C, meter on: not the working state")
+    monkeypatch.setattr(tb, "run", stuck)
+    assert tb.main() == 0
+    out = capsys.readouterr().out
+    assert "Circuit failed: trim bench" in out
+    for name in tb.FIGURES:
+        assert f"{name} = failed" in out
+    assert "= 0" not in out and "= 1" not in out
+
+
+def test_trim_failure_is_the_circuits(monkeypatch, capsys):
+    def flat():
+        raise tb.trim.TrimError("VREF(31) = 0.56 V is not above VREF(0) = 0.56 V")
+    monkeypatch.setattr(tb, "run", flat)
+    assert tb.main() == 0
+    assert "in_range = failed" in capsys.readouterr().out
+
+
+def test_simulator_failure_is_an_error(monkeypatch, capsys):
+    def broken():
+        raise tb.NgspiceError("timestep too small")
+    monkeypatch.setattr(tb, "run", broken)
+    assert tb.main() == 1
+    assert "Error: trim bench" in capsys.readouterr().err

@@ -16,7 +16,8 @@ def check(vref, vb, veb, folder):
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
     text = done.stdout + done.stderr
-    if re.search(r"(?m)^Error: not the working state", text):
+    if re.search(r"(?m)^Circuit failed: not the working state", text):
+        assert "after the check" not in text, "the run went on past a failed check"
         return False
     if re.search(r"(?m)^working state: VREF", text):
         return True
@@ -50,5 +51,5 @@ def test_missing_value_fails(tmp_path):
     deck = deck.replace("../../benches/working.ctl", str(ROOT / "benches" / "working.ctl"))
     (tmp_path / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert re.search(r"(?m)^Error: not the working state", done.stdout)
+    assert re.search(r"(?m)^Circuit failed: not the working state", done.stdout)
     assert not re.search(r"(?m)^working state:", done.stdout)

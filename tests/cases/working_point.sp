@@ -11,5 +11,6 @@ op
 let ws_vref = v(vref)
 let ws_r1 = v(b) - v(eb)
 .include ../../benches/working.ctl
+echo "after the check"
 .endc
 .end

@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Plots trimmed VREF against temperature from the trim bench's logs of a signoff run."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+POINT = re.compile(r"^code (\d+), ([\d.]+) V, (-?\d+) C, meter off: VREF ([\d.]+) V$")
+CORNERS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+
+
+def sweep(log):
+    """(temperature, VREF) of the temperature sweep: the points at the corner's supply, meter off."""
+    points = [POINT.match(line) for line in log.read_text().splitlines()]
+    points = [(int(p[3]), float(p[4]), float(p[2])) for p in points if p]
+    if not points:
+        raise SystemExit(f"{log}: no temperature sweep in the log")
+    supply = points[-1][2]
+    return sorted({(t, v) for t, v, s in points if s == supply})
+
+
+def main(runs, out):
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    for corner, colour in CORNERS.items():
+        samples = sorted(Path(runs).glob(f"{corner}_temp_27_sample_*/command.log"))
+        for log in samples:
+            temps, vrefs = zip(*sweep(log))
+            axis.plot(temps, [1e3 * v for v in vrefs], color=colour, alpha=0.15, linewidth=0.8)
+        temps, vrefs = zip(*sweep(Path(runs) / f"{corner}_temp_27" / "command.log"))
+        axis.plot(temps, [1e3 * v for v in vrefs], color=colour, linewidth=2, label=f"{corner} nominal")
+    axis.axhspan(600 * 0.996, 600 * 1.004, color="grey", alpha=0.1, label="600 mV +-0.4 %")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("trimmed VREF (mV)")
+    axis.set_title("Trimmed VREF, schematic; thin lines: 20 mismatch samples a corner", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])
