@@ -5,7 +5,7 @@ CELLS := cr_pnp8 cr_res cr_trim cr_mirror cr_amp cr_startup cr_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist schematics reference test signoff clean
+.PHONY: all netlist schematics reference test signoff plots clean
 
 all: netlist
 
@@ -28,14 +28,19 @@ netlist: $(NETLISTS)
 
 # Tests of the project's own code and measurements
 test: netlist
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the macro at typical, started by a supply ramp, trimmed at 27 C
 reference: netlist
-	signoff sim signoff/cacheref.toml trim --corner tt
+	signoff sim signoff/cacheref.toml trim --corner tt --samples 0
 
 signoff: netlist
 	signoff run signoff/cacheref.toml
+
+# Datasheet curves from the logs of the last `make signoff` (needs matplotlib)
+plots:
+	$(PYTHON) scripts/plot_vref_temp.py build/signoff/cacheref/spec/trim docs/vref_temp.png
 
 clean:
 	rm -rf build

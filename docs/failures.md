@@ -27,3 +27,89 @@ The first benches/working.ctl flagged a bad point with `if ws_bad gt 0`. When a 
 ws_r1, ngspice evaluated the condition as false and printed the passing verdict. The check now
 asks for the passing condition explicitly, so a missing or NaN value lands in the failing branch,
 and tests/test_working_state.py covers it.
+
+## Untrimmed spread of 4 % with the first-cut pair and mirror
+
+The first trim run with mismatch (tt, 20 samples) spread VREF at code 0 from 0.516 V to 0.618 V,
+about 4 % sigma, and sample 4 lay outside the trim range. The lvt pair (W 10 um / L 4 um) has a
+threshold sigma of 1.7 mV a device in the kit's mismatch model, and the mirror devices (W 4 / L 8)
+gave a 1.4 % sigma on the M1/M2 ratio; both enter VREF through the loop's gain of about 5.8.
+
+Fix: a pair of four W 40 / L 8 devices a side (0.6 mV input sigma) and mirror devices of two
+W 10 / L 10 in series (200 um2 each). All 60 samples now trim in range.
+
+## Kit model NaN at W 0.42 um, L 20 um
+
+nfet_01v8 at exactly W 0.42 um / L 20 um returns NaN at ss with zero bias, so every operating
+point and transient at slow_cold failed while the start-up pull-down used that size. The device
+is now W 0.5 um.
+
+## Start-up pull-down too strong, then ringing near the trip
+
+A two-high L 20 um pull-down pushed the core above its working current at tt, -20 C; the
+amplifier then turned its output stage off and the core collapsed on release, because its tail
+comes from the same mirror. A three-high pull-down fixed that. An eight-high pull-up still rang
+at fast_hot, -20 C, so it became twelve-high, which lowers the sense gain. A capacitor on the
+sense node was tried for damping and made start-up slower everywhere (69-123 us), so it was left
+out.
+
+## Start-up that handed over too late (ff, -20 C)
+
+After the amplifier grew, start-up at fast_hot and -20 C took 199 us, and two mismatch samples of
+the trim bench had not settled after 300 us. The start-up pulled the mirror gate down until VREF
+passed its trip, but during the pulse A and B were equal, so the amplifier never raised its
+stage-2 gate. On release the current collapsed and the start-up fired again, some forty times.
+
+Fix: the start-up also sinks current from B while it holds. The amplifier then sees INP under
+INN and raises its own stage-2 gate, so it carries the current when the start-up lets go.
+Start-up now takes 24-70 us on the fast ramps. cr_startup gained the port B for this.
+
+## Supply peak above the loop's bandwidth
+
+Above a few kHz the Miller capacitor holds the mirror gate against VDD, so a supply step reaches
+VREF through M3: at ff the supply gain peaked at +9 dB near 100 kHz, and the end of a 1 ms ramp
+dipped VREF by 1.3 % at 1.0 ms, which put the start-up figure at 190 us. Fix: cr_filter, 10 pF
+on VREF (a pole near 24 kHz with R3). The 1 ms ramps now settle before VDD reaches 1.62 V in the
+start-up row. With the emulated +6 mV input error at code 0 the dip still sets 191.5 us.
+
+## Replica capacitor on the load mirror cost margin
+
+Cc' from VDD into the diode side of the stage-1 mirror put a doublet near 80 kHz and took the
+phase margin from 74 to 50 degrees. The replica now drives its own small mirror (Cc/2 into a
+53 nA diode, mirrored 1:2 onto X), which the loop never sees. A 1:1 replica at 50 nA gave only
+52 dB of PSRR, hence the 1:2 ratio.
+
+## Early voltage of the long mirror devices
+
+The matched mirror devices at L 20 um had an Early voltage near 45 V, against 300-400 V at
+L 8-10 um: the kit's bins above L 12 um model it so. M1-M3 are two L 10 um devices in series.
+
+## Tail device near triode at slow_cold
+
+With the first-cut lvt pair, M4 was close to triode at ss, 1.62 V, -20 C. The wider pair has a
+VSG of 0.55 V there, which leaves M4 0.32 V.
+
+## Trim switches
+
+The first-cut W 20 um switches were 55 Ohm at ss, 1.62 V, 85 C, over the 40 Ohm that the trim
+error allows. They are W 36 um in four fingers (34 Ohm there).
+
+## Measurement code
+
+- The loop measurement looped forever when its operating point failed; it now stops with an
+  error line. Unwrapped phase once gave a margin of 404 degrees; the margin is folded into
+  -180..180.
+- libngspice reads no SPICE_USERINIT_DIR, so the trim bench's first runs had neither one thread
+  nor the kit's compatibility mode. The wrapper runs that file's lines itself and checks
+  num_threads. Some failed commands print no "Error" word ("no such command", "too few args"),
+  so the wrapper looks for those as well.
+- The working-state and start-up checks first printed an error line, which voids a run as a
+  broken bench. A core that stays dead is the circuit's failure, and the planted start-up fault
+  was not counted as caught. The checks now stop the run before any figure is printed, so the
+  row fails for want of a value.
+
+## The plan's sign of the switch resistance
+
+The plan had each closed switch subtract its on-resistance from R3. A closed switch shorts its
+segment and leaves its on-resistance in series, so it adds: a code sweep at tt shows each set bit
+about 35 uV short of binary. The trim procedure uses the corrected sign.
