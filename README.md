@@ -51,6 +51,11 @@ C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
 | start-up with a 3-sigma input error of +-6 mV (own row) | <= 200 us | 191.5 us | fast_hot, code 0, 85 C, 1 ms |
 | trim switch on-resistance (own row) | <= 40 Ohm | 34.4 Ohm | slow_cold, 85 C |
 
+![Trimmed VREF against temperature at each corner](docs/vref_temp.png)
+
+The curves are the trim bench's temperature sweeps from the `signoff run` above (schematic),
+plotted by `make plots`: each nominal part and its 20 mismatch samples, trimmed at 27 C.
+
 The trimmed-error rows take the worst of 1.62, 1.8 and 1.98 V after a single trim at 1.8 V with
 the tester's meter on VREF. The start-up figure with a 1 ms ramp is set by a dip of about 1 % when
 the ramp stops, not by the start-up circuit, so it has little margin in the offset row.

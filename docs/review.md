@@ -15,6 +15,6 @@ doc/design_review.rst.
 | D5 Miller right-half-plane zero | phase_margin row; a loop run at slow_cold without Rz, on a copy | 47.7 deg without Rz, 72.8 deg with it |
 | D6 M1/M2 ratio error through the loop gain | trim_in_range and trimmed_tempco rows, 20 samples at each corner | in range in all 60 samples after the mirror was enlarged (docs/failures.md) |
 | D7 channel-length modulation of M3 | model_agreement row; a cr_mirror bench of I3/I1 against VSD | not yet: the model and the mirror bench are not built (signoff/pending); M1-M3 use L = 2 x 10 um for an Early voltage of 300-400 V |
-| D8 trimmed error from Ron and the step estimate | tests/test_trim.py (known answers with a nonzero Ron, both ends of the range, out of range); trim_switch_ron row (benches/ron.sp); trimmed_accuracy row; the trim bench prints pred_err_pct | Ron at most 34.4 Ohm (ss, 1.62 V, 85 C); trimmed error at most 0.275 %; prediction within 0.02 % |
+| D8 trimmed error from Ron and the step estimate | tests/test_trim.py (known answers with a nonzero Ron, both ends of the range, out of range); trim_switch_ron row (benches/ron.sp); trimmed_accuracy row; the trim bench prints pred_err_pct | Ron at most 34.4 Ohm (ss, 1.62 V, 85 C); trimmed error at most 0.275 %; prediction within 0.04 % of the measured residual |
 | D9 tempco budget split | trimmed_tempco row | met (43.6 ppm/C worst); the model's breakdown by source is not built |
 | D10 noise budget | noise_1k stretch row | 1.82 uV/rtHz worst; the model's noise estimate is not built |
