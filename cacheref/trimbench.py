@@ -28,10 +28,11 @@ DECK = """\
 .include {netlist}
 .include {root}/spice/cacheref.spice
 .option noinit
-.param code=16 vsup=1.8 meter=1
+.param meter=1
 
-* supply through 1 Ohm, ramped from zero; vsup is the tester's or the check's supply
-vsup vdd_src 0 pwl(0 0 10u {{vsup}})
+* supply through 1 Ohm, ramped from zero; vdd is the tester's or the check's supply,
+* set by alterparam over the header's corner value
+vsup vdd_src 0 pwl(0 0 10u {{vdd}})
 rsup vdd_src vdd 1
 
 xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cacheref
@@ -41,20 +42,8 @@ cload vref 0 2p
 rmeter vref 0 {{meter > 0.5 ? 5e9 : 1e18}}
 imeter vref 0 {{meter * 0.1n}}
 
-* static trim pins: code k = TRIM4..TRIM0, CMOS levels of vsup through 1 kOhm
-.param trim4={{floor(code/16)-2*floor(code/32)}} trim3={{floor(code/8)-2*floor(code/16)}}
-.param trim2={{floor(code/4)-2*floor(code/8)}} trim1={{floor(code/2)-2*floor(code/4)}}
-.param trim0={{code-2*floor(code/2)}}
-vtrim4 trim4_src 0 {{vsup*trim4}}
-vtrim3 trim3_src 0 {{vsup*trim3}}
-vtrim2 trim2_src 0 {{vsup*trim2}}
-vtrim1 trim1_src 0 {{vsup*trim1}}
-vtrim0 trim0_src 0 {{vsup*trim0}}
-rtrim4 trim4_src trim4 1k
-rtrim3 trim3_src trim3 1k
-rtrim2 trim2_src trim2 1k
-rtrim1 trim1_src trim1 1k
-rtrim0 trim0_src trim0 1k
+* static trim pins from {{code}}, CMOS levels of the supply through 1 kOhm
+.include {root}/benches/trim_pins.inc
 
 .save v(vref) v(xdut.xcore.b) v(xdut.xcore.eb)
 .end
@@ -127,7 +116,7 @@ class Sample:
         if again or key not in self.points:
             ng = self.ng
             ng.command(f"alterparam code={code}")
-            ng.command(f"alterparam vsup={vsup}")
+            ng.command(f"alterparam vdd={vsup}")
             ng.command(f"alterparam meter={meter}")
             ng.command("reset")
             ng.command(f"option temp={temp}")   # after reset, which restores .temp

@@ -115,10 +115,10 @@ def test_bench_refuses_a_netlist_without_the_cells(tmp_path):
 def test_deck_holds_its_parts():
     deck = tb.DECK.format(header="/h.spice", netlist="/c.spice", root="/r")
     assert ".include /h.spice\n.include /c.spice\n.include /r/spice/cacheref.spice" in deck
-    assert "pwl(0 0 10u {vsup})" in deck and "cload vref 0 2p" in deck
+    assert "pwl(0 0 10u {vdd})" in deck and "cload vref 0 2p" in deck
     assert "rmeter vref 0 {meter > 0.5 ? 5e9 : 1e18}" in deck
     assert "imeter vref 0 {meter * 0.1n}" in deck
-    assert deck.count(" 1k\n") == 5
+    assert ".include /r/benches/trim_pins.inc" in deck
 
 
 # ---- the libngspice wrapper on an ideal deck ----------------------------------------
@@ -208,12 +208,12 @@ def test_sample_sets_the_point_then_resets_then_the_temperature():
     fake = FakeNgspice()
     part = tb.Sample(fake, Path("/d/trim.sp"))
     assert part.vref(5, 1.8, 27, 1) == pytest.approx(0.575)
-    assert fake.log == ["source /d/trim.sp", "alterparam code=5", "alterparam vsup=1.8",
+    assert fake.log == ["source /d/trim.sp", "alterparam code=5", "alterparam vdd=1.8",
                         "alterparam meter=1", "reset", "option temp=27"]
     part.vref(5, 1.8, 27, 1)
     assert fake.runs == 1                       # a point is simulated once
     part.vref(5, 1.62, -20, 0)
-    assert fake.log[-5:] == ["alterparam code=5", "alterparam vsup=1.62", "alterparam meter=0",
+    assert fake.log[-5:] == ["alterparam code=5", "alterparam vdd=1.62", "alterparam meter=0",
                              "reset", "option temp=-20"]
 
 
