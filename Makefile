@@ -5,7 +5,7 @@ CELLS := cr_pnp8 cr_res cr_trim cr_mirror cr_amp cr_startup cr_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist schematics reference test signoff plots clean
+.PHONY: all netlist schematics reference test signoff plots crossings clean
 
 all: netlist
 
@@ -41,6 +41,10 @@ signoff: netlist
 # Datasheet curves from the logs of the last `make signoff` (needs matplotlib)
 plots:
 	$(PYTHON) scripts/plot_vref_temp.py build/signoff/cacheref/spec/trim docs/vref_temp.png
+
+# The short benches where the corners' ranges cross, recorded in docs/crossings.md
+crossings: netlist
+	scripts/crossings.sh
 
 clean:
 	rm -rf build

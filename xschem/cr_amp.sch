@@ -275,7 +275,7 @@ C {lab_pin.sym} 1120 230 0 1 {name=lcc2b lab=GAMP}
 T {Cc: two 4.1 pF units, UGB 51-57 kHz;
 units equal to CCR so the 2:1 holds} 1000 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=PBa
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1
@@ -293,7 +293,7 @@ C {lab_pin.sym} -20 400 0 0 {name=lpbag lab=GAMP}
 C {lab_pin.sym} 20 400 0 1 {name=lpbab lab=VDD}
 C {lab_pin.sym} 20 430 0 1 {name=lpbad lab=PBM}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=PBb
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1
@@ -310,11 +310,13 @@ C {lab_pin.sym} 20 490 0 1 {name=lpbbs lab=PBM}
 C {lab_pin.sym} -20 520 0 0 {name=lpbbg lab=GAMP}
 C {lab_pin.sym} 20 520 0 1 {name=lpbbb lab=VDD}
 C {lab_pin.sym} 20 550 0 1 {name=lpbbd lab=R}
-T {PB: 2 x W0.5/L20 on GAMP, about 50 nA into NR;
+T {PB: 2 x W1/L20 on GAMP, 79 nA into NR at tt;
 PC1 and PC2 are the same unit and return twice
-that into X, with the same GAMP signal} -40 570 0 0 0.2 0.2 {}
+that into X, with the same GAMP signal. At half the
+width the replica lagged Cc, and the end of a 1 ms
+supply ramp dipped VREF by 1.35 % (ss, 1.98 V, 85 C)} -40 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 160 400 0 0 {name=PC1a
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1
@@ -332,7 +334,7 @@ C {lab_pin.sym} 140 400 0 0 {name=lpc1ag lab=GAMP}
 C {lab_pin.sym} 180 400 0 1 {name=lpc1ab lab=VDD}
 C {lab_pin.sym} 180 430 0 1 {name=lpc1ad lab=PC1M}
 C {sky130_fd_pr/pfet_01v8.sym} 160 520 0 0 {name=PC1b
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1
@@ -350,7 +352,7 @@ C {lab_pin.sym} 140 520 0 0 {name=lpc1bg lab=GAMP}
 C {lab_pin.sym} 180 520 0 1 {name=lpc1bb lab=VDD}
 C {lab_pin.sym} 180 550 0 1 {name=lpc1bd lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 320 400 0 0 {name=PC2a
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1
@@ -368,7 +370,7 @@ C {lab_pin.sym} 300 400 0 0 {name=lpc2ag lab=GAMP}
 C {lab_pin.sym} 340 400 0 1 {name=lpc2ab lab=VDD}
 C {lab_pin.sym} 340 430 0 1 {name=lpc2ad lab=PC2M}
 C {sky130_fd_pr/pfet_01v8.sym} 320 520 0 0 {name=PC2b
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1
@@ -439,9 +441,9 @@ C {lab_pin.sym} 900 430 0 1 {name=lnx2d lab=X}
 C {lab_pin.sym} 860 460 0 0 {name=lnx2g lab=R}
 C {lab_pin.sym} 900 460 0 1 {name=lnx2b lab=VSS}
 C {lab_pin.sym} 900 490 0 1 {name=lnx2s lab=VSS}
-T {NR, NX1, NX2: W4/L20 units at 53 nA; gm 1.1 uS puts the
-replica's pole near 35 kHz, so the cancellation holds
-to about 3 per cent at 1 kHz} 520 510 0 0 0.2 0.2 {}
+T {NR, NX1, NX2: W4/L20 units at 79 nA; gm 1.6 uS
+puts the replica's pole near 50 kHz, so the
+cancellation holds to a few per cent up to 1 kHz} 520 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 460 0 0 {name=CCR model=cap_mim_m3_1 W=45.2 L=45.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 430 0 1 {name=lccra lab=VDD}
 C {lab_pin.sym} 1040 490 0 1 {name=lccrb lab=R}
