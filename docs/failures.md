@@ -113,3 +113,14 @@ error allows. They are W 36 um in four fingers (34 Ohm there).
 The plan had each closed switch subtract its on-resistance from R3. A closed switch shorts its
 segment and leaves its on-resistance in series, so it adds: a code sweep at tt shows each set bit
 about 35 uV short of binary. The trim procedure uses the corrected sign.
+
+## Start-up at the slow corner and the high supply
+
+Run outside the corners (`make crossings` and the start-up bench with `--at vdd=1.98`), start-up
+at ss, 1.98 V, 85 C with a 1 ms ramp took 202 us, over the 200 us limit. The end of the ramp
+dipped VREF by 1.35 % for about 20 us: while VDD ramps, Cc pushes a steady current into X and the
+replica mirror pulls it out again, and when the ramp stops the replica's diode (53 nA, a pole
+near 35 kHz) lagged behind. Fix: PB, PC1 and PC2 twice as wide, so the replica runs at 79 nA with
+its pole near 50 kHz. The dip is gone at every corner, PSRR rose to 56-58 dB, the phase margin fell
+to 61-69 degrees and the supply rose by 0.08 uA at tt. The case is now the row
+startup_supply_ends, which runs start-up at both supply ends at every corner.
