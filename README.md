@@ -1,7 +1,7 @@
 # cacheref
 
 cacheref is a 0.600 V current-mode bandgap reference (the Banba topology) for SKY130, built as a
-hard macro on the 1.8 V devices of sky130A. It draws about 4.1 uA from a 1.62-1.98 V supply,
+hard macro on the 1.8 V devices of sky130A. It draws about 4.2 uA from a 1.62-1.98 V supply,
 works from -20 to 85 C into a 2 pF load, and is trimmed once at 27 C with a 5-bit code on static
 pins. It feeds the retention regulator of SRAM caches that stay on while the cores sleep, so it
 has no enable and must start by itself from any supply ramp.
@@ -24,7 +24,7 @@ The mirror forces equal currents into A, B and VREF, and the amplifier holds A =
 VREF = (R3/R2) (VEB1 + (R2/R1) VT ln 8). All resistors are units of one res_high_po strip, so VREF
 depends on ratios only. The mirror gate is referred to VDD (the amplifier's second stage sinks a
 diode-connected master), and the injection of the Miller capacitor into the ground-referred first
-stage is cancelled by a replica capacitor from VDD, which holds PSRR near 55 dB up to 1 kHz.
+stage is cancelled by a replica capacitor from VDD, which holds PSRR above 56 dB up to 1 kHz.
 
 ## Results
 
@@ -36,20 +36,25 @@ C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| supply current | <= 5 uA | 4.14 uA | tt |
+| supply current | <= 5 uA | 4.22 uA | tt |
 | trim code in range | 1 | 1 in all 60 samples | every corner |
-| trimmed VREF error at 27 C | <= 0.4 % | 0.275 % | tt, sample 7 |
-| trimmed tempco, -20..85 C | <= 80 ppm/C | 43.6 ppm/C | slow_cold, sample 11 |
-| PSRR, DC to 1 kHz | >= 40 dB | 54.5 dB | slow_cold |
-| start-up, 1 us / 10 us / 1 ms ramps | <= 200 us | 69.8 us | slow_cold, -20 C, 1 us |
-| phase margin | >= 55 deg | 65.0 deg (UGB 53 kHz) | fast_hot |
-| VREF at typical, trimmed | <= 0.4 % | 0.047 % | tt |
-| VREF at every corner, trimmed | <= 0.4 % | 0.182 % | slow_cold |
+| trimmed VREF error at 27 C | <= 0.4 % | 0.264 % | slow_cold, sample 18 |
+| trimmed tempco, -20..85 C | <= 80 ppm/C | 39.9 ppm/C | slow_cold, sample 11 |
+| PSRR, DC to 1 kHz | >= 40 dB | 56.2 dB | slow_cold |
+| start-up, 1 us / 10 us / 1 ms ramps | <= 200 us | 67.3 us | slow_cold, -20 C, 1 us |
+| phase margin | >= 55 deg | 61.4 deg (UGB 55 kHz) | fast_hot |
+| VREF at typical, trimmed | <= 0.4 % | 0.058 % | tt |
+| VREF at every corner, trimmed | <= 0.4 % | 0.196 % | slow_cold |
 | model agreement | <= 1 mV | not built | see signoff/pending |
-| noise at 1 kHz (stretch) | <= 2 uV/rtHz | 1.82 uV/rtHz | fast_hot |
-| trimmed tempco at typical (stretch) | <= 30 ppm/C | 17.2 ppm/C | tt |
-| start-up with a 3-sigma input error of +-6 mV (own row) | <= 200 us | 191.5 us | fast_hot, code 0, 85 C, 1 ms |
+| noise at 1 kHz (stretch) | <= 2 uV/rtHz | 1.91 uV/rtHz | fast_hot |
+| trimmed tempco at typical (stretch) | <= 30 ppm/C | 17.0 ppm/C | tt |
+| start-up with a 3-sigma input error of +-6 mV (own row) | <= 200 us | 72.2 us | slow_cold, code 31, 85 C, 1 us |
+| start-up at both supply ends (own row) | <= 200 us | 67.3 us | slow_cold, 1.62 V, -20 C, 1 us |
 | trim switch on-resistance (own row) | <= 40 Ohm | 34.4 Ohm | slow_cold, 85 C |
+
+Before trim, VREF at code 0 spreads by 0.93 % (one sigma of the 20 samples at tt; 0.90-0.95 %
+at the other corners) around 0.561 V, and the nominal part trims to code 13. A part stays in range while its untrimmed
+VREF lies between 8.5 % below and 7 % above the nominal part's, about 9 and 7.5 sigma.
 
 ![Trimmed VREF against temperature at each corner](docs/vref_temp.png)
 
@@ -57,8 +62,8 @@ The curves are the trim bench's temperature sweeps from the `signoff run` above 
 plotted by `make plots`: each nominal part and its 20 mismatch samples, trimmed at 27 C.
 
 The trimmed-error rows take the worst of 1.62, 1.8 and 1.98 V after a single trim at 1.8 V with
-the tester's meter on VREF. The start-up figure with a 1 ms ramp is set by a dip of about 1 % when
-the ramp stops, not by the start-up circuit, so it has little margin in the offset row.
+the tester's meter on VREF. The supply and temperature crossings that no corner holds are recorded
+in docs/crossings.md (`make crossings`).
 
 Open items (the Python model, the drawn pnp and resistor arrays, the datasheet) are listed in
 signoff/pending, which CI prints. Design failures met so far are in docs/failures.md, and the

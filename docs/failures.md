@@ -70,7 +70,8 @@ Above a few kHz the Miller capacitor holds the mirror gate against VDD, so a sup
 VREF through M3: at ff the supply gain peaked at +9 dB near 100 kHz, and the end of a 1 ms ramp
 dipped VREF by 1.3 % at 1.0 ms, which put the start-up figure at 190 us. Fix: cr_filter, 10 pF
 on VREF (a pole near 24 kHz with R3). The 1 ms ramps now settle before VDD reaches 1.62 V in the
-start-up row. With the emulated +6 mV input error at code 0 the dip still sets 191.5 us.
+start-up row. With the emulated +6 mV input error at code 0 the dip still set 191.5 us, until the replica
+mirror was made faster (the last entry).
 
 ## Replica capacitor on the load mirror cost margin
 
