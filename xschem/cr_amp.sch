@@ -272,7 +272,7 @@ C {lab_pin.sym} 1040 230 0 1 {name=lcc1b lab=GAMP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 200 0 0 {name=CC2 model=cap_mim_m3_1 W=45.2 L=45.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=lcc2a lab=Z}
 C {lab_pin.sym} 1120 230 0 1 {name=lcc2b lab=GAMP}
-T {Cc: two 4.1 pF units, UGB 51-57 kHz;
+T {Cc: two 4.1 pF units, UGB 55-58 kHz;
 units equal to CCR so the 2:1 holds} 1000 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=PBa
 W=1.0
