@@ -3,7 +3,6 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := cr_pnp8 cr_res cr_trim cr_mirror cr_amp cr_startup cr_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-CORNER ?= tt
 
 .PHONY: all netlist schematics reference test signoff plots crossings clean
 

@@ -96,7 +96,7 @@ def end_state(times, vref, vb, veb, settle_from=SETTLE_FROM):
         raise BenchError(f"transient ends before {settle_from * 1e6:.0f} us")
     if max(late) - min(late) > SETTLE_V:
         raise CircuitFailure(f"VREF still moves {(max(late) - min(late)) * 1e3:.3g} mV "
-                         f"after {settle_from * 1e6:.0f} us")
+                             f"after {settle_from * 1e6:.0f} us")
     v, r1 = vref[-1], vb[-1] - veb[-1]
     if v < WS_VREF or r1 < WS_R1:
         raise CircuitFailure(f"not the working state: VREF = {v:.4g} V, R1 drop = {r1:.4g} V")
@@ -111,17 +111,17 @@ class Sample:
         self.points = {}
         ng.command(f"source {deck}")
 
-    def vref(self, code, vsup, temp, meter, again=False):
-        key = (code, vsup, temp, meter)
+    def vref(self, code, vdd, temp, meter, again=False):
+        key = (code, vdd, temp, meter)
         if again or key not in self.points:
             ng = self.ng
             ng.command(f"alterparam code={code}")
-            ng.command(f"alterparam vdd={vsup}")
+            ng.command(f"alterparam vdd={vdd}")
             ng.command(f"alterparam meter={meter}")
             ng.command("reset")
             ng.command(f"option temp={temp}")   # after reset, which restores .temp
             ng.tran(TSTEP, TSTOP)
-            where = f"code {code}, {vsup} V, {temp} C, meter {'on' if meter else 'off'}"
+            where = f"code {code}, {vdd} V, {temp} C, meter {'on' if meter else 'off'}"
             try:
                 v = end_state(ng.vector("time"), ng.vector("v(vref)"),
                               ng.vector("v(xdut.xcore.b)"), ng.vector("v(xdut.xcore.eb)"))
