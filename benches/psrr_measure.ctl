@@ -10,20 +10,10 @@ let psrr_cover = (psrr_f[0] le 1*(1 + 1e-6)) * (psrr_f[psrr_n - 1] ge 1e3*(1 - 1
 if psrr_cover eq 0
   echo "Error: the sweep does not cover 1 Hz to 1 kHz"
 else
-  let psrr_k = 0
-  let psrr_worst = -1
-  let psrr_worst_f = 0
-  while psrr_k lt psrr_n
-    if psrr_f[psrr_k] ge psrr_low
-      if psrr_f[psrr_k] le psrr_high
-        if psrr_gain[psrr_k] gt psrr_worst
-          let psrr_worst = psrr_gain[psrr_k]
-          let psrr_worst_f = psrr_f[psrr_k]
-        end
-      end
-    end
-    let psrr_k = psrr_k + 1
-  end
+  * Gains outside the band are masked to zero; every gain in it is positive
+  let psrr_in = (psrr_f ge psrr_low) * (psrr_f le psrr_high)
+  let psrr_worst = vecmax(psrr_gain * psrr_in)
+  let psrr_worst_f = vecmin(psrr_f + 1e30 * (psrr_gain * psrr_in lt psrr_worst))
   if psrr_worst gt 0
     let psrr_min_db = -20*log10(psrr_worst)
     let psrr_worst_hz = psrr_worst_f
