@@ -3,10 +3,12 @@ cacheref start-up with an emulated amplifier input error
 .param vdd=1.8
 .param tramp=10u
 
-* Input error 3 sigma: amplifier offset 0.6 mV and the M1/M2 ratio error e I Z_B
-* (sigma(e) 1.36 % from 100 mismatch draws of cr_mirror at 0.88 uA, Z_B 160 k,
-* so 1.96 mV), together 2.05 mV. A positive vos lifts INP over B, so the amplifier
-* reads too much current and leans towards the weak state; a negative one the other way.
+* Input error 3 sigma: amplifier offset 0.6 mV and the M1/M2 ratio error e I Z_B,
+* together 2.05 mV, sized on the first-cut mirror (sigma(e) 1.36 % from 100 mismatch
+* draws at 0.88 uA, Z_B 160 k, so 1.96 mV). The present mirror devices are six times
+* larger, so 6 mV now stands for more than 3 sigma. A positive vos lifts INP over B,
+* so the amplifier reads too much current and leans towards the weak state; a
+* negative one the other way.
 .param vos=6m
 
 * the core of cacheref_core, with vos in series with INP and the loop closed at G
