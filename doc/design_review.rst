@@ -25,7 +25,7 @@ that covers it is named. The first round (D1 to D10) is tabled in docs/review.md
    * - Start-up was never run with the amplifier offset that creates the weak state at
        cold, and the trip range overlapped the weak-state VREF at code 31.
      - serious
-     - A row of the project's own runs start-up with an emulated 3-sigma input error of
+     - A row of the project's own runs start-up with an emulated input error (at least 3 sigma) of
        +-6 mV in both directions, at codes 0 and 31, both temperature ends and every
        corner. The trip was measured against the weak state it must clear.
      - startup_offset row (benches/startup_offset.sp), 24 runs a corner.

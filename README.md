@@ -48,7 +48,7 @@ C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
 | model agreement | <= 1 mV | not built | see signoff/pending |
 | noise at 1 kHz (stretch) | <= 2 uV/rtHz | 1.91 uV/rtHz | fast_hot |
 | trimmed tempco at typical (stretch) | <= 30 ppm/C | 17.0 ppm/C | tt |
-| start-up with a 3-sigma input error of +-6 mV (own row) | <= 200 us | 72.2 us | slow_cold, code 31, 85 C, 1 us |
+| start-up with an input error of +-6 mV, at least 3 sigma (own row) | <= 200 us | 72.2 us | slow_cold, code 31, 85 C, 1 us |
 | start-up at both supply ends (own row) | <= 200 us | 67.3 us | slow_cold, 1.62 V, -20 C, 1 us |
 | trim switch on-resistance (own row) | <= 40 Ohm | 34.4 Ohm | slow_cold, 85 C |
 
