@@ -163,7 +163,7 @@ C {lab_pin.sym} 1140 -30 0 1 {name=lp1ds lab=TAIL}
 C {lab_pin.sym} 1100 0 0 0 {name=lp1dg lab=INN}
 C {lab_pin.sym} 1140 0 0 1 {name=lp1db lab=TAIL}
 C {lab_pin.sym} 1140 30 0 1 {name=lp1dd lab=Y}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=N1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=N1
 W=6
 L=20
 nf=1
@@ -174,14 +174,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 170 0 1 {name=ln1d lab=Y}
 C {lab_pin.sym} -20 200 0 0 {name=ln1g lab=Y}
 C {lab_pin.sym} 20 200 0 1 {name=ln1b lab=VSS}
 C {lab_pin.sym} 20 230 0 1 {name=ln1s lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 160 200 0 0 {name=N2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 200 0 0 {name=N2
 W=6
 L=20
 nf=1
@@ -192,17 +192,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 180 170 0 1 {name=ln2d lab=X}
 C {lab_pin.sym} 140 200 0 0 {name=ln2g lab=Y}
 C {lab_pin.sym} 180 200 0 1 {name=ln2b lab=VSS}
 C {lab_pin.sym} 180 230 0 1 {name=ln2s lab=VSS}
-T {N1, N2: load mirror, W6/L20, 120 um2: about 0.39 mV
-of offset (1 sigma); VGS 0.56 V at ff, 85 C
-still leaves the pair 0.17 V} -40 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=N3
+T {N1, N2: load mirror, lvt W6/L20, 120 um2: about 0.63 mV
+of offset (1 sigma; lvt matches worse than the regular
+flavour, and a larger load cost 2 deg at fast_hot)} -40 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=N3
 W=12
 L=20
 nf=1
@@ -213,7 +213,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 420 170 0 1 {name=ln3d lab=GAMP}
@@ -222,7 +222,12 @@ C {lab_pin.sym} 420 200 0 1 {name=ln3b lab=VSS}
 C {lab_pin.sym} 420 230 0 1 {name=ln3s lab=VSS}
 T {N3: stage 2, twice N1 for twice the current
 (M0's 0.55 uA), so X sits at Y's level and adds
-no systematic offset; gm about 10 uS} 360 250 0 0 0.2 0.2 {}
+no systematic offset; gm about 10 uS.
+All three NMOS are lvt because X can rise no higher
+than TAIL. A regular N3 needs 0.66 V on X at fs, -20 C,
+which the pair gives only while A and B stay above
+0.37 V: after the start-up kick the loop lost N3,
+and the core relaxed with a 31 us period.} 360 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 600 200 0 0 {name=RZ1
 L=53.5
 model=res_high_po_0p69
