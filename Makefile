@@ -39,7 +39,7 @@ signoff: netlist
 
 # Datasheet curves from the logs of the last `make signoff` (needs matplotlib)
 plots:
-	$(PYTHON) scripts/plot_vref_temp.py build/signoff/cacheref/spec/trim docs/vref_temp.png
+	$(PYTHON) scripts/plot_vref_temp.py build/signoff/cacheref/spec/trim doc/vref_temp.png
 
 # The short benches where the corners' ranges cross, recorded in docs/crossings.md
 crossings: netlist

@@ -1,17 +1,19 @@
 cacheref start-up with an emulated amplifier input error
+.include ../spice/cacheref.spice
 .include trim_pins.inc
 .param vdd=1.8
 .param tramp=10u
 
-* Input error 3 sigma: amplifier offset 0.6 mV and the M1/M2 ratio error e I Z_B,
-* together 2.05 mV, sized on the first-cut mirror (sigma(e) 1.36 % from 100 mismatch
-* draws at 0.88 uA, Z_B 160 k, so 1.96 mV). The present mirror devices are six times
-* larger, so 6 mV now stands for more than 3 sigma. A positive vos lifts INP over B,
-* so the amplifier reads too much current and leans towards the weak state; a
-* negative one the other way.
+* Input error of at least 3 sigma. Sized on the first cut: amplifier offset 0.6 mV and the
+* M1/M2 ratio error e I Z_B (sigma(e) 1.36 % from 100 draws at 0.88 uA, Z_B 160 k, 1.96 mV),
+* 2.05 mV together. The mirror devices are now six times larger (about 0.8 mV) and the lvt
+* load puts the amplifier near 0.76 mV, about 1.1 mV together, so 6 mV is over 5 sigma.
+* A positive vos lifts INP over B, so the amplifier reads too much current and leans
+* towards the weak state; a negative one the other way.
 .param vos=6m
 
-* the core of cacheref_core, with vos in series with INP and the loop closed at G
+* the core of cacheref_core, with vos in series with INP and the loop closed at G;
+* its wiring must follow cacheref_core, since the product has no test switch for this
 .subckt cacheref_os VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 xmir VDD G A B VREF TAIL cr_mirror
 vos BOS B dc {vos}
@@ -21,17 +23,7 @@ xres A B EB VREF S4 S3 S2 S1 S0 VSS cr_res
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4 S3 S2 S1 S0 VDD VSS cr_trim
 xsu VREF G B VDD VSS cr_startup
 xfilt VREF VSS cr_filter
-cw_pnp_a A VSS 15f
-cw_pnp_eb EB VSS 20f
-cw_res_a A VSS 25f
-cw_res_b B VSS 25f
-cw_res_eb EB VSS 10f
-cw_res_vref VREF VSS 30f
-cw_res_s S4 VSS 10f
-cw_mir_g G VSS 20f
-cw_mir_tail TAIL VSS 5f
-cw_amp_tail TAIL VSS 5f
-cw_amp_g G VSS 10f
+xwire A B EB VREF S4 G G TAIL VSS cacheref_wires
 .ends
 
 vsup vdd_src 0 dc {vdd} pwl(0 0 {tramp} {vdd})

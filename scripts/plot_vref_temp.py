@@ -11,7 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 POINT = re.compile(r"^code (\d+), ([\d.]+) V, (-?\d+) C, meter off: VREF ([\d.]+) V$")
-CORNERS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+CORNERS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red",
+           "skew_fs_cold": "tab:purple", "skew_sf_hot": "tab:orange"}
 
 
 def sweep(log):
@@ -24,7 +25,7 @@ def sweep(log):
     return sorted({(t, v) for t, v, s in points if s == supply})
 
 
-def main(runs, out):
+def main(runs, out, source):
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     for corner, colour in CORNERS.items():
         samples = sorted(Path(runs).glob(f"{corner}_temp_27_sample_*/command.log"))
@@ -36,7 +37,7 @@ def main(runs, out):
     axis.axhspan(600 * 0.996, 600 * 1.004, color="grey", alpha=0.1, label="600 mV +-0.4 %")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("trimmed VREF (mV)")
-    axis.set_title("Trimmed VREF, schematic; thin lines: 20 mismatch samples a corner", fontsize=9)
+    axis.set_title(f"Trimmed VREF, {source}; thin lines: 20 mismatch samples a corner", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -44,4 +45,6 @@ def main(runs, out):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plot_vref_temp.py RUNS OUT.png SOURCE (schematic or extracted core)")
+    main(*sys.argv[1:4])

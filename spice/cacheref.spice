@@ -10,8 +10,11 @@ xres A B EB VREF S4 S3 S2 S1 S0 VSS cr_res
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4 S3 S2 S1 S0 VDD VSS cr_trim
 xsu VREF GMIR B VDD VSS cr_startup
 xfilt VREF VSS cr_filter
+xwire A B EB VREF S4 GMIR GAMP TAIL VSS cacheref_wires
+.ends
 
 * Estimated wire loads, one group a block; a group goes when its block is drawn and extracted
+.subckt cacheref_wires A B EB VREF S4 GMIR GAMP TAIL VSS
 * cr_pnp8: emitter straps across the 3x3 array
 cw_pnp_a A VSS 15f
 cw_pnp_eb EB VSS 20f

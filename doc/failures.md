@@ -125,3 +125,26 @@ near 35 kHz) lagged behind. Fix: PB, PC1 and PC2 twice as wide, so the replica r
 its pole near 50 kHz. The dip is gone at every corner, PSRR rose to 56-58 dB, the phase margin fell
 to 61-69 degrees and the supply rose by 0.08 uA at tt. The case is now the row
 startup_supply_ends, which runs start-up at both supply ends at every corner.
+
+## Relaxation cycle at the fs skew
+
+At the kit's fs corner (slower NMOS, faster PMOS) the macro never settled at 1.62 V and 1.8 V,
+from -20 C to 27 C. VREF swung between 0.21 V and 1.02 V with a period of about 31 us, and the
+start-up fired once in every period. The cause was the amplifier's levels. X, the stage-1
+output, can rise no higher than TAIL, which sits one lvt VSG (0.34 V at fs) above A and B. The
+regular-threshold stage-2 device N3 needed 0.66 V on X at fs, -20 C, so the amplifier held the
+mirror only while A and B stayed above about 0.37 V. After each start-up kick the loop undershot,
+A and B fell below that level, X hit TAIL and N3 let go of the mirror gate, and the currents
+decayed until the start-up fired again. The operating point was fine (65 degrees of phase
+margin), so only transients saw it.
+
+The first three corners missed it because tt, ss and ff move NMOS and PMOS together, and the
+pair's VSG and N3's threshold track. Only fs lowers the first and raises the second. At 1.98 V
+and at 85 C the thresholds are lower and the kick smaller, and it settled there.
+
+Fix: N1, N2 and N3 are nfet_01v8_lvt, at the same sizes. N3 now needs about 0.2 V less on X, and
+X still sits at Y's level, so no systematic offset is added. The lvt load matches worse (about
+0.63 mV of input offset against 0.39 mV), and a load twice as large to win it back cost 2 degrees
+of phase margin at fast_hot, so it was left at W 6 / L 20. The supply bench at fs settles at
+1.62 V and 1.8 V, -20 C and 27 C, and the case is kept as rows: startup and vref_corners at
+skew_fs_cold, and startup_mid_supply (1.8 V at both temperature ends at every corner).
