@@ -4,7 +4,7 @@ PYTHON ?= python3
 CELLS := cr_pnp8 cr_res cr_trim cr_mirror cr_amp cr_startup cr_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics reference test signoff plots crossings clean
+.PHONY: all netlist schematics layout layout-plots reference test signoff plots crossings clean
 
 all: netlist
 
@@ -24,6 +24,23 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@ || { echo "no netlist for $*" >&2; exit 1; }
 
 netlist: $(NETLISTS)
+
+# Drawn cells: a Magic script each, run from the project's root, writes build/layout/CELL.gds
+LAYOUTS := cr_pnp8
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout; rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log >&2; exit 1; }
+	@test -s $@ || { echo "no layout for $*" >&2; exit 1; }
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Layout pictures for the datasheet (KLayout's Python module)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+doc/%_layout.png: build/layout/%.gds scripts/plot_layout.py
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $< $@
+
+layout-plots: $(LAYOUTS:%=doc/%_layout.png)
 
 # Tests of the project's own code and measurements
 test: netlist

@@ -1,0 +1,29 @@
+cr_pnp8 emitter drop: the drawn cell against nine separate kit devices at the core's currents
+* The core's currents: 0.42 uA into Q1, 53 nA into each Q2. Each feed is a current source
+* with 1 G across it, about the output resistance of the core's long-L mirror.
+xdut ea eb 0 cr_pnp8
+iea 0 ea dc 420n
+rea ea 0 1g
+ieb 0 eb dc {8*53n}
+reb eb 0 1g
+
+* Reference: the schematic's devices, one instance each (collector, base, emitter)
+xr1 0 0 ra sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr2a 0 0 rb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr2b 0 0 rb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr2c 0 0 rb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr2d 0 0 rb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr2e 0 0 rb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr2f 0 0 rb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr2g 0 0 rb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr2h 0 0 rb sky130_fd_pr__pnp_05v5_W3p40L3p40
+ira 0 ra dc 420n
+rra ra 0 1g
+irb 0 rb dc {8*53n}
+rrb rb 0 1g
+
+.control
+op
+.include pnp8_measure.ctl
+.endc
+.end

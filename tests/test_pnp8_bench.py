@@ -1,0 +1,51 @@
+"""The emitter-drop arithmetic of benches/pnp8_measure.ctl on ideal diodes."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "pnp8_known.sp"
+VT_MV = 1000 * 1.380649e-23 * 300.15 / 1.602176634e-19   # at 27 C
+
+
+def run(folder, *changes):
+    deck = CASE.read_text().replace("../../benches/pnp8_measure.ctl", str(ROOT / "benches" / "pnp8_measure.ctl"))
+    for old, new in changes:
+        assert old in deck
+        deck = deck.replace(old, new)
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    text = done.stdout + done.stderr
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    return figures, text
+
+
+def test_ratio_eight_against_four(tmp_path):
+    # the cell side has IS ratio 8, the reference side 4, all at 1 uA
+    figures, text = run(tmp_path)
+    assert figures["vebq1_mv"] == pytest.approx(VT_MV * math.log(1e-6 / 1e-15 + 1), abs=0.01), text
+    assert figures["dveb_mv"] == pytest.approx(VT_MV * math.log(8), abs=0.001), text
+    assert figures["dveb_err_uv"] == pytest.approx(1000 * VT_MV * math.log(2), abs=1), text
+
+
+def test_equal_sides_give_no_error(tmp_path):
+    figures, text = run(tmp_path, (".model d4 d is=4e-15", ".model d4 d is=8e-15"))
+    assert figures["dveb_err_uv"] == pytest.approx(0, abs=0.01), text
+
+
+def test_missing_node_fails(tmp_path):
+    # node eb is not in the circuit: no figure, and an error line
+    figures, text = run(tmp_path, ("dq2 eb 0 d8\n", "dq2 ex 0 d8\n"), ("ieb 0 eb dc 1u\n", "ieb 0 ex dc 1u\n"))
+    assert "dveb_err_uv" not in figures
+    assert re.search(r"(?m)^Error", text), text
+
+
+def test_emitter_fed_through_nothing_fails(tmp_path):
+    # the Q2 group's source drives a bare resistor: the drop is far out of range
+    figures, text = run(tmp_path, ("dq2 eb 0 d8\n", "rq2 eb 0 1meg\n"))
+    assert "dveb_err_uv" not in figures
+    assert re.search(r"(?m)^Error: emitter drops out of range", text), text
