@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist schematics layout layout-plots reference test signoff plots crossings clean
 
-all: netlist
+all: netlist layout
 
 # The regular schematics are typed out by their scripts
 xschem/cr_pnp8.sch: scripts/gen_pnp8.py
@@ -48,15 +48,17 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the macro at typical, started by a supply ramp, trimmed at 27 C
-reference: netlist
+reference: netlist layout
 	signoff sim signoff/cacheref.toml trim --corner tt --samples 0
 
-signoff: netlist
-	signoff run signoff/cacheref.toml
+# Every configuration in signoff/; the drawn cells' own first, the macro last
+signoff: netlist layout
+	status=0; for config in $(filter-out %.limits.toml signoff/cacheref.toml,$(wildcard signoff/*.toml)) signoff/cacheref.toml; do \
+	  signoff run $$config || status=1; done; exit $$status
 
 # Datasheet curves from the logs of the last `make signoff` (needs matplotlib)
 plots:
-	$(PYTHON) scripts/plot_vref_temp.py build/signoff/cacheref/spec/trim doc/vref_temp.png
+	$(PYTHON) scripts/plot_vref_temp.py build/signoff/cacheref/spec/trim doc/vref_temp.png "schematic"
 
 # The short benches where the corners' ranges cross, recorded in docs/crossings.md
 crossings: netlist

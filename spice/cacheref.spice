@@ -15,9 +15,6 @@ xwire A B EB VREF S4 GMIR GAMP TAIL VSS cacheref_wires
 
 * Estimated wire loads, one group a block; a group goes when its block is drawn and extracted
 .subckt cacheref_wires A B EB VREF S4 GMIR GAMP TAIL VSS
-* cr_pnp8: emitter straps across the 3x3 array
-cw_pnp_a A VSS 15f
-cw_pnp_eb EB VSS 20f
 * cr_res: strip-to-strip jumpers of R1, R2a, R2b, R3 and the segment taps
 cw_res_a A VSS 25f
 cw_res_b B VSS 25f
