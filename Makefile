@@ -4,7 +4,7 @@ PYTHON ?= python3
 CELLS := cr_pnp8 cr_res cr_trim cr_mirror cr_amp cr_startup cr_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics layout layout-plots reference test signoff plots crossings clean
+.PHONY: all netlist schematics layout layout-plots reference test signoff plots crossings review-runs clean
 
 all: netlist layout
 
@@ -63,6 +63,10 @@ plots:
 # The short benches where the corners' ranges cross, recorded in docs/crossings.md
 crossings: netlist
 	scripts/crossings.sh
+
+# The review's variants (no replica capacitor, no Rz), recorded in doc/review_runs.md
+review-runs:
+	scripts/review_runs.sh
 
 clean:
 	rm -rf build
