@@ -36,7 +36,9 @@ status=0
     fi
     echo "## $name: $bench at $corner"
     echo
-    if ! rows=$(cd "$dir" && signoff sim signoff/cacheref.toml "$bench" --corner "$corner" 2>&1 | grep '^row '); then
+    # a missed row is the record's point, so signoff's exit status is not the test here
+    printed=$(cd "$dir" && signoff sim signoff/cacheref.toml "$bench" --corner "$corner" 2>&1) || true
+    if ! rows=$(grep '^row ' <<<"$printed"); then
       rows="no row printed: the run failed (see $dir)"
       status=1
     fi
