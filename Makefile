@@ -3,8 +3,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := cr_pnp8 cr_res cr_trim cr_mirror cr_amp cr_startup cr_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := cr_res
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist schematics reference test signoff plots crossings clean
+.PHONY: all netlist layout schematics reference test signoff plots crossings clean
 
 all: netlist
 
@@ -24,6 +26,15 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@ || { echo "no netlist for $*" >&2; exit 1; }
 
 netlist: $(NETLISTS)
+
+# Drawn cells: a Magic script each, run from the project's root; it writes the GDS
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null
+	@test -s $@ || { echo "no layout for $*" >&2; exit 1; }
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Tests of the project's own code and measurements
 test: netlist

@@ -1,0 +1,82 @@
+"""The ratio arithmetic of benches/res_ratio_measure.ctl on ideal resistors."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "res_known.sp"
+NOMINAL = {"r1": 4.75, "r2a": 51, "r2b": 51, "r3": 23, "rs4": 2, "rs3": 1, "rs2": 0.5, "rs1": 0.25, "rs0": 0.125}
+FIGURES = ["r2_r1_err_ppm", "r2b_r2a_err_ppm", "r3_r2_err_ppm", "seg_err_ppm", "ratio_err_ppm"]
+
+
+def run(folder, change=None, drop=(), rename=None):
+    deck = CASE.read_text().replace("../../benches/res_ratio_measure.ctl", str(ROOT / "benches" / "res_ratio_measure.ctl"))
+    values = dict(NOMINAL, **(change or {}))
+    deck = deck.replace(".param " + " ".join(f"{k}={v}" for k, v in NOMINAL.items()),
+                        ".param " + " ".join(f"{k}={v!r}" for k, v in values.items()))
+    for line in drop:
+        assert line in deck
+        deck = deck.replace(line, "")
+    if rename:
+        deck = deck.replace(f" {rename[0]} ", f" {rename[1]} ")
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+_ppm) = (\S+)", done.stdout)}
+    return found, done.stdout
+
+
+def test_exact_counts_give_no_error(tmp_path):
+    found, _ = run(tmp_path)
+    assert set(found) == set(FIGURES)
+    for name in FIGURES:
+        assert found[name] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("change, name, ppm", [
+    ({"r1": 4.75 * (1 - 200e-6)}, "r2_r1_err_ppm", 1 / (1 - 200e-6) * 1e6 - 1e6),   # R1 low: R2/R1 high
+    ({"r2b": 51 * (1 - 300e-6)}, "r2b_r2a_err_ppm", -300),
+    ({"r3": 23 + 26.875 * 150e-6}, "r3_r2_err_ppm", 150),
+    ({"r2a": 51 * (1 + 100e-6)}, "r3_r2_err_ppm", 1 / (1 + 100e-6) * 1e6 - 1e6),    # R2a is the unit
+])
+def test_known_ratio_errors(tmp_path, change, name, ppm):
+    found, _ = run(tmp_path, change)
+    assert found[name] == pytest.approx(ppm, abs=0.01)
+
+
+@pytest.mark.parametrize("segment, units", [("rs4", 2), ("rs3", 1), ("rs2", 0.5), ("rs1", 0.25), ("rs0", 0.125)])
+def test_segment_error_in_ppm_of_nominal_r3(tmp_path, segment, units):
+    # 0.001 unit too low is 40 ppm of the 25 units of nominal R3, whichever segment
+    found, _ = run(tmp_path, {segment: units - 0.001})
+    assert found["seg_err_ppm"] == pytest.approx(40, abs=0.01)
+    assert found["r3_r2_err_ppm"] == pytest.approx(-0.001 / 26.875 * 1e6, abs=0.01)
+
+
+@pytest.mark.parametrize("change, worst", [
+    ({"r2b": 51 * (1 - 300e-6), "rs4": 2 + 0.001}, 300),    # a ratio worst, a segment second
+    ({"r2b": 51 * (1 + 20e-6), "rs0": 0.125 + 0.002}, 80),  # a segment worst, a ratio second
+    ({"r1": 4.75 * (1 + 500e-6), "r2b": 51 * (1 + 100e-6)}, 1e6 - 1 / (1 + 500e-6) * 1e6),  # a negative error worst
+])
+def test_worst_in_both_orders(tmp_path, change, worst):
+    found, _ = run(tmp_path, change)
+    assert found["ratio_err_ppm"] == pytest.approx(worst, abs=0.05)
+
+
+@pytest.mark.parametrize("drop, says", [
+    (["r1 b eb {r1*26.7k}\n"], "carries no current"),                              # R1 open
+    (["rs3 s3 s2 {rs3*26.7k}\n", "rs2 s2 s1 {rs2*26.7k}\n"], "carries no current"),  # chain open at S2
+])
+def test_open_resistor_fails(tmp_path, drop, says):
+    found, text = run(tmp_path, drop=drop)
+    assert found == {}
+    assert re.search(rf"(?m)^Error: a resistor of cr_res {says}", text)
+
+
+def test_missing_node_fails(tmp_path):
+    # the chain still conducts, but there is no node S2 to measure its drops at
+    found, text = run(tmp_path, rename=("s2", "s2x"))
+    assert "s2x" in (tmp_path / "deck.sp").read_text()
+    assert found == {}
+    assert re.search(r"(?m)^Error: a resistor of cr_res drops no voltage", text)
