@@ -26,7 +26,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 netlist: $(NETLISTS)
 
 # Drawn cells: a Magic script each, run from the project's root, writes build/layout/CELL.gds
-LAYOUTS := cr_pnp8
+LAYOUTS := cr_pnp8 cr_res
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout; rm -f $@
