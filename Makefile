@@ -41,7 +41,8 @@ signoff: netlist
 plots:
 	$(PYTHON) scripts/plot_vref_temp.py build/signoff/cacheref/spec/trim docs/vref_temp.png
 
-# The short benches where the corners' ranges cross, recorded in docs/crossings.md
+# The short benches, once and outside CI, at the crossings of the specification's ranges that
+# no locked corner holds (crossings/cacheref_crossings.toml), recorded in doc/crossings.md
 crossings: netlist
 	scripts/crossings.sh
 
