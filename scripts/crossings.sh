@@ -51,6 +51,7 @@ failed_runs=0
 netlists=""
 schematic_calls=""
 other_calls=""
+silent_calls=""
 
 for point in "${points[@]}"; do
   IFS='|' read -r label corner at benches heading <<< "$point"
@@ -101,8 +102,10 @@ for point in "${points[@]}"; do
   fi
   if grep -q '^Not a sign-off\. Schematic of ' "$log"; then
     schematic_calls+=" $label"
-  else
+  elif grep -q '^Not a sign-off\.' "$log"; then
     other_calls+=" $label"
+  else
+    silent_calls+=" $label"
   fi
   netlists+=$(cd "$dir/netlists" 2>/dev/null && ls -- *.spice | sed 's/\.spice$//')$'\n'
 done
@@ -123,13 +126,14 @@ unmet=$(grep '^- row ' "$body" | grep -v -c '^- row [^,]*, met')
   echo "With --at, each row runs at the values given in place of its own. Recorded, not gated:"
   echo "each row line is as signoff printed it, failures too."
   echo
-  if [ -z "$other_calls" ]; then
-    echo "Netlists: signoff printed 'Schematic of ...' at every call: the figures are on the schematic,"
+  if [ -z "$other_calls" ] && [ -n "$schematic_calls" ]; then
+    echo "Netlists: signoff printed 'Schematic of ...' at every call that ran: the figures are on the schematic,"
   else
     echo "Netlists: signoff printed 'Schematic of ...' at:${schematic_calls:- none}; and not at:$other_calls"
     echo "(there the cells with a layout key are simulated from their extracted layout),"
   fi
   echo "from the netlists $(printf '%s' "$netlists" | sed '/^$/d' | sort -u | paste -sd ' ' - | sed 's/ /, /g')."
+  [ -z "$silent_calls" ] || echo "No netlist line (the call failed) at:$silent_calls."
   echo
   echo "$rows row lines, $unmet not met; $failed_runs failed runs; $errors signoff errors."
   echo
