@@ -62,7 +62,7 @@ plots:
 
 # The short benches, once and outside CI, at the crossings of the specification's ranges that
 # no locked corner holds (crossings/cacheref_crossings.toml), recorded in doc/crossings.md
-crossings: netlist
+crossings: netlist layout
 	scripts/crossings.sh
 
 # The review's variants (no replica capacitor, no Rz), recorded in doc/review_runs.md

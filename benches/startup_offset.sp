@@ -23,7 +23,7 @@ xres A B EB VREF S4 S3 S2 S1 S0 VSS cr_res
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4 S3 S2 S1 S0 VDD VSS cr_trim
 xsu VREF G B VDD VSS cr_startup
 xfilt VREF VSS cr_filter
-xwire A B EB VREF S4 G G TAIL VSS cacheref_wires
+xwire G G TAIL VSS cacheref_wires
 .ends
 
 vsup vdd_src 0 dc {vdd} pwl(0 0 {tramp} {vdd})

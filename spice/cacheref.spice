@@ -10,17 +10,11 @@ xres A B EB VREF S4 S3 S2 S1 S0 VSS cr_res
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4 S3 S2 S1 S0 VDD VSS cr_trim
 xsu VREF GMIR B VDD VSS cr_startup
 xfilt VREF VSS cr_filter
-xwire A B EB VREF S4 GMIR GAMP TAIL VSS cacheref_wires
+xwire GMIR GAMP TAIL VSS cacheref_wires
 .ends
 
 * Estimated wire loads, one group a block; a group goes when its block is drawn and extracted
-.subckt cacheref_wires A B EB VREF S4 GMIR GAMP TAIL VSS
-* cr_res: strip-to-strip jumpers of R1, R2a, R2b, R3 and the segment taps
-cw_res_a A VSS 25f
-cw_res_b B VSS 25f
-cw_res_eb EB VSS 10f
-cw_res_vref VREF VSS 30f
-cw_res_s S4 VSS 10f
+.subckt cacheref_wires GMIR GAMP TAIL VSS
 * cr_mirror: gate bus across M0..M4 and the three drains
 cw_mir_g GMIR VSS 20f
 cw_mir_tail TAIL VSS 5f
