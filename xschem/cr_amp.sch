@@ -17,7 +17,7 @@ diode NR, mirrored 1:2 onto X by NX1, NX2, which pulls the same current back out
 PB and PC1, PC2 bias NR and return its DC and GAMP signal into X.
 The replica stays out of the loop's path, so the mirror pole at Y is not slowed.} -200 -480 0 0 0.2 0.2 {}
 T {Input pair: 4 + 4 x W40/L8, interleaved in layout (ABBA).
-W/L 20 a side at 0.27 uA: VSG 0.55 V at ss, -20 C leaves M4 0.32 V;
+W/L 20 a side at about 0.22 uA: VSG 0.55 V at ss, -20 C leaves M4 0.32 V;
 1280 um2 a side for about 0.43 mV of offset (1 sigma)} -40 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=P1a
 W=40
@@ -221,7 +221,7 @@ C {lab_pin.sym} 380 200 0 0 {name=ln3g lab=X}
 C {lab_pin.sym} 420 200 0 1 {name=ln3b lab=VSS}
 C {lab_pin.sym} 420 230 0 1 {name=ln3s lab=VSS}
 T {N3: stage 2, twice N1 for twice the current
-(M0's 0.55 uA), so X sits at Y's level and adds
+(M0's, equal to M4's tail), so X sits at Y's level and adds
 no systematic offset; gm about 10 uS.
 All three NMOS are lvt because X can rise no higher
 than TAIL. A regular N3 needs 0.66 V on X at fs, -20 C,

@@ -17,7 +17,7 @@ W/L 10/20 puts them at gm/I about 8 /V near 0.9 uA (Vov about 0.2 V), which
 leaves GAMP 0.29 V at ss, 1.62 V, -20 C; 200 um2 each keeps the M1/M2 ratio
 error at about 0.5 % (1 sigma).} -200 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M0
-W=2.2
+W=1.8
 L=10
 nf=1
 mult=1
@@ -34,8 +34,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=l0s lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l0g lab=GMIR}
 C {lab_pin.sym} 20 0 0 1 {name=l0b lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l0d lab=GMIR}
-T {M0: diode master, 0.5 uA for stage 2;
-small, so GMIR carries little gate} -40 50 0 0 0.2 0.2 {}
+T {M0: diode master, about 0.4 uA for stage 2;
+small, so GMIR carries little gate; W 1.8
+keeps the supply under 5 uA with low R at -20 C} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1a
 W=10
 L=10
@@ -150,7 +151,7 @@ T {M3a/M3b: 0.9 uA into R3;
 sits at VDD - VREF, the stack's
 Early voltage keeps I3/I1 flat} 560 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M4
-W=2.2
+W=1.8
 L=10
 nf=1
 mult=1
@@ -167,5 +168,6 @@ C {lab_pin.sym} 820 -30 0 1 {name=l4s lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l4g lab=GMIR}
 C {lab_pin.sym} 820 0 0 1 {name=l4b lab=VDD}
 C {lab_pin.sym} 820 30 0 1 {name=l4d lab=TAIL}
-T {M4: amplifier tail, 0.5 uA; single L = 10
-keeps 0.1 V above its Vdsat at ss, 1.62 V, -20 C} 760 50 0 0 0.2 0.2 {}
+T {M4: amplifier tail, about 0.4 uA; single L = 10
+keeps 0.1 V above its Vdsat at ss, 1.62 V, -20 C;
+W 1.8 as M0, for the same supply current} 760 50 0 0 0.2 0.2 {}

@@ -148,3 +148,20 @@ X still sits at Y's level, so no systematic offset is added. The lvt load matche
 of phase margin at fast_hot, so it was left at W 6 / L 20. The supply bench at fs settles at
 1.62 V and 1.8 V, -20 C and 27 C, and the case is kept as rows: startup and vref_corners at
 skew_fs_cold, and startup_mid_supply (1.8 V at both temperature ends at every corner).
+
+## Supply current over 5 uA with low R at -20 C
+
+The crossings run of the passives against the transistors (doc/crossings.md) measured 5.05 uA at
+ss with low R and C, 1.62 V, -20 C, and 5.01 uA at ff (low R), 1.98 V, -20 C. The mirror carries
+all but 0.3 uA of the supply, and its branches carry VREF / R3: low R raises every branch by
+the resistor spread, and -20 C raises it again. The locked corners pair low R with 85 C only
+(fast_hot), so none of them held the case. Fix: M0 (stage 2's diode master) and M4 (the
+amplifier tail) of cr_mirror went from W 2.2 to W 1.8, which takes 0.18 uA off at low R,
+-20 C, and leaves M0 and M4 equal, so X still sits at Y's level. Measured with `signoff sim` on
+crossings/cacheref_crossings.toml (schematic): 4.87 uA at ss, low R and C, -20 C, and 4.84 uA
+at fast_hot at -20 C. It cost about 2 degrees of phase margin (59.2 at fast_hot on the
+extracted core), 0.08 uV/rtHz of noise at skew_sf_hot (a stretch row, 2.31 against 2.23), and
+3 us of the start-up with a 6 mV input error at skew_sf_hot, 1 ms ramp (196 us against 193 of
+the 200 us limit: that case is set by the ramp itself, since VREF is more than 1 % off
+while VDD still ramps and enters the band 14 us after the ramp ends). Start-up at skew_fs_cold
+became faster (52 us against 64 us at worst). The cases stay in the crossings record.
