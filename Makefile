@@ -58,7 +58,7 @@ signoff: netlist layout
 
 # Datasheet curves from the logs of the last `make signoff` (needs matplotlib)
 plots:
-	$(PYTHON) scripts/plot_vref_temp.py build/signoff/cacheref/spec/trim doc/vref_temp.png "schematic"
+	$(PYTHON) scripts/plot_vref_temp.py build/signoff/cacheref/spec/trim doc/vref_temp.png "extracted cr_pnp8 and cr_res, other blocks schematic"
 
 # The short benches, once and outside CI, at the crossings of the specification's ranges that
 # no locked corner holds (crossings/cacheref_crossings.toml), recorded in doc/crossings.md

@@ -1,46 +1,183 @@
-Design review: second round
-===========================
+Design review of cacheref
+=========================
 
-The second round read the plan and the specification only. Each case below held for
-the plan as it stood; the fix went into the design or its benches, and the test or run
-that covers it is named. The first round (D1 to D10) is tabled in docs/review.md.
+Findings D1 to D10 come from the review of the plan held before any circuit existed; R1 to R7
+from the review of the first cut and of the plan for the drawn core and the model; the last
+four rows from a second reading of the plan and the specification. Each row gives the failing
+case, its severity, the fix that went in (or the reason for none) and the test or run that
+covers it, with what that run gave. Where the covering part is not built yet, the row says so
+and names its key in signoff/pending.
+
+The runs named below:
+
+- **Run S**: ``signoff run signoff/cacheref.toml`` on commit ff94ed8, five corners, 20
+  mismatch samples a corner on the trim rows. cr_pnp8 and cr_res ran extracted from their
+  layouts (capacitance); cr_mirror, cr_amp, cr_trim, cr_startup and cr_filter ran from their
+  schematics. signoff prints such a figure as "on the schematic", since some blocks are
+  schematics; the rows marked "(extracted core)" in the limits ran on the extracted arrays.
+- **Run V**: ``make review-runs`` on ff94ed8 (doc/review_runs.md): the design and one patched
+  copy for each of D1 and D5, through ``signoff sim`` with the same extracted arrays.
+- **Run P** and **Run Q**: ``signoff run signoff/cr_pnp8.toml`` and
+  ``signoff run signoff/cr_res.toml`` on ff94ed8 (extracted layouts).
+- **Run F**: ``signoff sim signoff/cacheref.toml supply --corner skew_fs_cold --at vdd=1.62,1.8
+  --at temp=-20,27`` on ff94ed8.
+- **Run X**: ``make crossings``, recorded with its commit in doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 35 25
+   :widths: 28 8 32 32
 
    * - Failing case
      - Severity
-     - Fix
-     - Test or run
-   * - The start-up bench took "final" as the last value of the transient, so a core stuck
-       in the weak state at -20 C (VREF flat near 0.3 V), or a slow tail cut off by the end
-       of the run, reported a short settle time and passed.
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - D1. PSRR at 1 kHz near 31 dB: the Miller Cc from X to the mirror gate, which follows
+       VDD, injects a supply current into the ground-referred stage-1 output X.
      - serious
-     - Final is VREF of a checked working-state DC point at the same supply, temperature
-       and code. The run fails unless the transient ends within 1 % of it with at least
-       40 mV across R1.
-     - startup row (benches/startup.sp); tests/test_startup_bench.py feeds a hang at
-       0.3 V and a tail cut off before it settles, and both must fail.
-   * - Start-up was never run with the amplifier offset that creates the weak state at
-       cold, and the trip range overlapped the weak-state VREF at code 31.
+     - Replica Cc/2 from VDD into its own 53 nA diode, mirrored 1:2 onto X, so it pulls the
+       same current out of X and the loop never sees it (the plan's replica into the load
+       mirror cost 24 degrees of margin: doc/failures.md). Miller compensation kept.
+     - psrr row at every corner, Run S: 52.45 dB (skew_sf_hot) to 56.05 dB. Run V at tt:
+       54.67 dB with the replica, 23.17 dB with it left out.
+   * - D2. Trimmed tempco near 180-194 ppm/C: R2/R1 = 9.5 does not cancel the slope of the
+       kit's W3p40 pnp, and trim scales R3 only.
      - serious
-     - A row of the project's own runs start-up with an emulated input error (at least 3 sigma) of
-       +-6 mV in both directions, at codes 0 and 31, both temperature ends and every
-       corner. The trip was measured against the weak state it must clear.
-     - startup_offset row (benches/startup_offset.sp), 24 runs a corner.
+     - R2/R1 = 10.74 and R3/R2 = 0.49, fitted on a core temperature sweep at tt.
+     - tempco_typical (stretch) 17.54 ppm/C at tt and trimmed_tempco 36.38 ppm/C worst of
+       100 samples (slow_cold, sample 11), Run S; doc/vref_temp.png from Run S.
+   * - D3. Phase margin 37-46 degrees at a UGB of 100 kHz: five poles in the loop.
+     - serious
+     - UGB near 50 kHz with Cc and Rz (D5), small M0 and M4 (W 1.8 um), so that the mirror
+       gate's pole stays well above the UGB.
+     - phase_margin row at every corner on the extracted core, Run S: 59.21 degrees
+       (fast_hot) to 66.05 (slow_cold); 62.28 at tt with a UGB of 51 kHz.
+   * - D4. The working-state check "A above 0.45 V" accepted the weak state, so PM or PSRR
+       could be reported for a false operating point.
+     - serious
+     - Every DC point must have VREF of at least 0.50 V and at least 40 mV across R1, or the
+       bench stops before it prints a figure (benches/working.ctl, in every bench with a DC
+       point).
+     - tests/test_working_state.py: the weak point (A = B = 0.45 V, VREF 0.22 V) fails, each
+       condition alone fails, a missing value fails, a working point passes.
+   * - D5. The Miller right-half-plane zero at 2-5 times the UGB costs 12-27 degrees.
+     - serious
+     - Rz (res_high_po) in series with Cc from the first cut.
+     - phase_margin row, Run S. Run V at slow_cold: 66.05 degrees with Rz, 42.81 without.
+   * - D6. The M1/M2 ratio error acts as an input offset times about 5.8 and tilts the slope
+       after trim.
+     - serious
+     - M1-M3 two W 10 / L 10 devices in series each (moderate inversion, 200 um2), the pair
+       four W 40 / L 8 a side (doc/failures.md, "Untrimmed spread of 4 %").
+     - trim_in_range 1 in all 100 samples and trimmed_tempco 36.38 ppm/C worst, Run S;
+       untrimmed VREF at code 0 spreads 0.92-0.96 % one sigma a corner (Run S logs). The
+       model's split of the spread by source is not built (signoff/pending: model).
+   * - D7. Channel-length modulation of M3 against M1/M2 (VSDs some 0.2 V apart over
+       temperature) adds 1-2 mV of tempco that a model without it would miss.
+     - serious
+     - M1-M3 at L = 2 x 10 um for an Early voltage of 300-400 V (the kit's bins above L 12 um
+       give 45 V: doc/failures.md). The model takes I3/I1 against VSD from a cr_mirror bench.
+     - Not built yet: model_agreement row (signoff/pending: cacheref:spec:model_agreement)
+       and the cr_mirror bench (signoff/pending: bench/mirror).
+   * - D8. Trimmed error up to 0.47 % from half a step and the switches' Ron, with the step
+       estimated between two middle codes.
+     - serious
+     - Ron at most 40 Ohm (W 36 um switches, four fingers); the procedure estimates the step
+       from codes 0 and 31, predicts with the Ron term (which adds to R3: the plan had the
+       sign wrong, doc/failures.md), measures the codes either side and keeps the closest.
+     - tests/test_trim.py (known answers with a nonzero Ron, both range ends, out of range);
+       Run S: trim_switch_ron 34.40 Ohm worst (slow_cold, 85 C), trimmed_accuracy 0.268 %
+       worst of 100 samples (tt, sample 5), the prediction within 0.029 % of the measured
+       residual in all 105 trims.
+   * - D9. The tempco budget put too little on slope terms (amplifier PTAT offset, pnp XTI,
+       mirror drift).
+     - moderate
+     - Budget 1 mV curvature and 3.5 mV slope; PTAT shares of offset kept small.
+     - trimmed_tempco row, Run S (36.38 ppm/C worst, limit 80). The model's breakdown by
+       source is not built (signoff/pending: model).
+   * - D10. The noise budget left out M1/M2, R1 and the pnp, so the amplifier's share was
+       overstated.
+     - moderate
+     - Amplifier input noise kept low (four W 40 / L 8 devices a side).
+     - noise_1k stretch row, Run S: 1.57-1.86 uV/rtHz at four corners, 2.31 at skew_sf_hot,
+       over the 2 uV/rtHz stretch bar (gates nothing; signoff/pending: stretch/noise_1k). The
+       model's noise estimate is not built (signoff/pending: model).
+   * - R1. At the fs skew the macro never settled: a 31 us relaxation cycle, VREF 0.21-1.02 V,
+       the start-up re-firing each period, at 1.62 and 1.8 V from -20 to 27 C.
+     - serious
+     - Fixed at its cause, the amplifier's levels: N1-N3 are nfet_01v8_lvt, so stage 2 turns
+       on with X below TAIL's ceiling (doc/failures.md, "Relaxation cycle at the fs skew").
+       The lock holds skew_fs_cold and skew_sf_hot.
+     - Run S at skew_fs_cold: startup 52.34 us, vref_corners 0.088 %, all 20 samples trimmed
+       in range; startup_mid_supply (own row, 1.8 V at both temperature ends, every corner)
+       35.69 us at skew_fs_cold. Run F: VREF 0.6111-0.6117 V, settled to under 5 nV
+       peak-to-peak over 350-400 us, supply 4.11-4.22 uA.
+   * - R2. Without the variable PDK the project could not netlist: xschemrc read $env(PDK).
+     - minor
+     - xschem/xschemrc names sky130A where PDK is not given.
+     - .ci/run in a fresh clone with PDK unset and nothing beside it.
+   * - R3. Crossings of the process skews and of the passives against the transistors were
+       not run.
+     - minor
+     - A crossings configuration outside signoff/ (crossings/cacheref_crossings.toml).
+     - Run X, doc/crossings.md; the low-R supply case it found is fixed (doc/failures.md,
+       "Supply current over 5 uA with low R at -20 C").
+   * - R4. Model and macro trimmed each on their own differ by a whole 3 mV step near a code
+       boundary.
+     - serious
+     - The model is to be evaluated at the code that the macro's trim chose.
+     - Not built yet: model_agreement row (signoff/pending: cacheref:spec:model_agreement).
+   * - R5. VT ln 8 is not the emitter drop: base current and recombination differ between Q1
+       at 0.42 uA and one Q2 at 53 nA, about 0.26 mV at 27 C.
+     - serious
+     - The cr_pnp8 row compares the drawn cell with nine separate kit devices at the core's
+       currents, not with VT ln 8; the model is to take dVEB and VEB1 from cr_pnp8 runs.
+     - Run P: pnp8_dveb_match -1.2e-5 uV worst (limit +-20 uV), and the planted open strap
+       caught by LVS and by that row. The model part is not built (signoff/pending:
+       cacheref:spec:model_agreement, model).
+   * - R6. A model-moving fault planted in cr_pnp8 or cr_res only breaks their LVS once they
+       are drawn.
+     - serious
+     - The model's planted fault goes into a block that stays a schematic (cr_mirror); the
+       layout fault is kept apart as a layout fault.
+     - Layout fault: pnp8_strap_open in signoff/cr_pnp8.toml, caught by lvs and by
+       pnp8_dveb_match (Run P). The model's fault is not built (signoff/pending: fault/model).
+   * - R7. A model spread from amplifier offset and resistor ratios alone gives about 0.6 %
+       one sigma against 0.93 % on the transistors.
+     - serious
+     - The model is to take the sigmas of offset, M2/M1, M3/M1 and the resistor ratios from
+       block runs over mismatch samples.
+     - Not built yet (signoff/pending: model). The transistor figure it must meet: 0.94 % one
+       sigma at tt, 0.92-0.96 % at the other corners (Run S, code 0, 20 samples a corner).
+   * - The start-up bench took "final" as the last value of the transient, so a core stuck in
+       the weak state at -20 C, or a tail cut off by the end of the run, reported a short
+       settle time and passed.
+     - serious
+     - Final is VREF of a checked working-state DC point at the same supply, temperature and
+       code; the run fails unless the transient ends within 1 % of it with at least 40 mV
+       across R1.
+     - startup row (benches/startup.sp), Run S: 191.6 us worst (skew_sf_hot, 85 C, 1 ms ramp,
+       set by the ramp, which passes 1.62 V 182 us before it ends); tests/test_startup_bench.py
+       feeds a hang at 0.3 V and a tail cut off before it settles, and both must fail.
+   * - Start-up was never run with the amplifier offset that creates the weak state at cold,
+       and the trip range overlapped the weak-state VREF at code 31.
+     - serious
+     - An own row runs start-up with an emulated input error of +-6 mV (at least 3 sigma),
+       at codes 0 and 31, both temperature ends, every corner; the trip was measured against
+       the weak state it must clear.
+     - startup_offset row (benches/startup_offset.sp), 24 runs a corner, Run S: 196.25 us
+       worst (skew_sf_hot, code 0, +6 mV, 85 C, 1 ms ramp).
    * - The trim bench trimmed and re-measured at the corner's own supply, so the shift of
        VREF with supply after a single production trim was trimmed out.
      - serious
-     - The trim runs at 1.8 V at every corner. With the code held, VREF is measured again
-       at 1.62, 1.8 and 1.98 V and at the corner's supply, and vref_err_pct is the worst
-       of these.
-     - trimmed_accuracy, vref_typical and vref_corners rows (cacheref/trimbench.py);
-       tests/test_trimbench.py covers the worst-error pick in both orders.
-   * - VREF has a source impedance of about 667 kOhm and the trim procedure named no
-       meter, so a 10 MOhm meter would read 6 % low and give a wrong trim.
+     - The trim runs at 1.8 V at every corner; with the code held, VREF is measured again at
+       1.62, 1.8 and 1.98 V and at the corner's supply, and the worst is the error.
+     - trimmed_accuracy, vref_typical and vref_corners rows, Run S: 0.268 %, 0.169 % and
+       0.221 % worst; tests/test_trimbench.py covers the worst-error pick in both orders.
+   * - VREF has a source impedance near 667 kOhm and the trim procedure named no meter, so a
+       10 MOhm meter would read 6 % low and give a wrong trim.
      - serious
-     - Production trim is specified with a meter of at least 5 GOhm input resistance and
-       at most 0.1 nA leakage. The trim bench puts that load on VREF while trimming and
-       removes it for the checks, so its 0.02 % shift is part of the trimmed error.
-     - trimmed_accuracy row (cacheref/trimbench.py, meter in the trim deck).
+     - Production trim is specified with a meter of at least 5 GOhm and at most 0.1 nA
+       leakage; the trim bench puts that load on VREF while trimming and removes it for the
+       checks.
+     - trimmed_accuracy row (cacheref/trimbench.py, meter in the trim deck), Run S: 0.268 %
+       worst.

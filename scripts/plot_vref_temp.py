@@ -37,7 +37,7 @@ def main(runs, out, source):
     axis.axhspan(600 * 0.996, 600 * 1.004, color="grey", alpha=0.1, label="600 mV +-0.4 %")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("trimmed VREF (mV)")
-    axis.set_title(f"Trimmed VREF, {source}; thin lines: 20 mismatch samples a corner", fontsize=9)
+    axis.set_title(f"Trimmed VREF, {source}\nthin lines: 20 mismatch samples a corner", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

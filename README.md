@@ -28,51 +28,77 @@ stage is cancelled by a replica capacitor from VDD, which holds PSRR above 56 dB
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, with estimated wire
-loads), run by `signoff run signoff/cacheref.toml` or by `signoff sim` on the same configuration.
-No block is drawn yet, so none is from an extracted layout. Trim rows use 20 fixed-seed mismatch
-samples at each corner. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and
-C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
+Figures from `signoff run signoff/cacheref.toml` on commit ff94ed8 (SIGNOFF OPEN: every locked
+row met but model_agreement, whose model is not built). The drawn core, cr_pnp8 and cr_res, ran
+extracted from its layout (capacitance); cr_mirror, cr_amp, cr_trim, cr_startup and cr_filter
+ran from their schematics. signoff labels such a figure "on the schematic" because some blocks
+are schematics; the column "netlist" below says which. Trim rows use 20 fixed-seed mismatch
+samples at each corner. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R
+and C), fast_hot (ff, 1.98 V, 85 C, low R and C), skew_fs_cold (fs: slower NMOS, faster PMOS,
+1.62 V, -20 C) and skew_sf_hot (sf, 1.98 V, 85 C).
 
-| row | limit | worst figure | where |
-|---|---|---|---|
-| supply current | <= 5 uA | 4.22 uA | tt |
-| trim code in range | 1 | 1 in all 60 samples | every corner |
-| trimmed VREF error at 27 C | <= 0.4 % | 0.264 % | slow_cold, sample 18 |
-| trimmed tempco, -20..85 C | <= 80 ppm/C | 39.9 ppm/C | slow_cold, sample 11 |
-| PSRR, DC to 1 kHz | >= 40 dB | 56.2 dB | slow_cold |
-| start-up, 1 us / 10 us / 1 ms ramps | <= 200 us | 67.3 us | slow_cold, -20 C, 1 us |
-| phase margin | >= 55 deg | 61.4 deg (UGB 55 kHz) | fast_hot |
-| VREF at typical, trimmed | <= 0.4 % | 0.058 % | tt |
-| VREF at every corner, trimmed | <= 0.4 % | 0.196 % | slow_cold |
-| model agreement | <= 1 mV | not built | see signoff/pending |
-| noise at 1 kHz (stretch) | <= 2 uV/rtHz | 1.91 uV/rtHz | fast_hot |
-| trimmed tempco at typical (stretch) | <= 30 ppm/C | 17.0 ppm/C | tt |
-| start-up with an input error of +-6 mV, at least 3 sigma (own row) | <= 200 us | 72.2 us | slow_cold, code 31, 85 C, 1 us |
-| start-up at both supply ends (own row) | <= 200 us | 67.3 us | slow_cold, 1.62 V, -20 C, 1 us |
-| trim switch on-resistance (own row) | <= 40 Ohm | 34.4 Ohm | slow_cold, 85 C |
+| row | limit | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot | netlist |
+|---|---|---|---|---|---|---|---|
+| supply current (tt only) | <= 5 uA | 4.09 | | | | | schematic and extracted core |
+| trim code in range | 1 | 20 of 20 | 20 of 20 | 20 of 20 | 20 of 20 | 20 of 20 | extracted core |
+| trimmed VREF error at 27 C, % | <= 0.4 | 0.268 | 0.258 | 0.249 | 0.262 | 0.232 | extracted core |
+| trimmed tempco, -20..85 C, ppm/C | <= 80 | 34.8 | 36.4 | 32.0 | 34.2 | 32.9 | extracted core |
+| PSRR, DC to 1 kHz, dB | >= 40 | 54.7 | 52.7 | 56.0 | 55.5 | 52.5 | extracted core |
+| phase margin, deg | >= 55 | 62.3 | 66.0 | 59.2 | 63.4 | 61.5 | extracted core |
+| start-up, 1 us / 10 us / 1 ms ramps, us | <= 200 | 40.4 | 64.5 | 25.3 | 52.3 | 191.6 | schematic and extracted core |
+| VREF at typical, trimmed, % | <= 0.4 | 0.169 | | | | | schematic and extracted core |
+| VREF at every corner, trimmed, % | <= 0.4 | 0.169 | 0.038 | 0.221 | 0.088 | 0.149 | schematic and extracted core |
+| model agreement, mV | <= 1 | not built | | | | | see signoff/pending |
+| noise at 1 kHz (stretch), uV/rtHz | <= 2 | 1.80 | 1.77 | 1.86 | 1.57 | **2.31, missed** | extracted core |
+| trimmed tempco at typical (stretch), ppm/C | <= 30 | 17.5 | | | | | extracted core |
+| start-up with +-6 mV input error, codes 0 and 31 (own row), us | <= 200 | 112.3 | 69.3 | 40.4 | 63.3 | 196.2 | schematic and extracted core |
+| start-up at both supply ends (own row), us | <= 200 | 46.2 | 197.6 | 40.4 | 52.3 | 191.6 | schematic and extracted core |
+| start-up at 1.8 V, both temperature ends (own row), us | <= 200 | 40.4 | 113.7 | 27.7 | 35.7 | 48.4 | schematic and extracted core |
+| trim switch on-resistance (own row), Ohm | <= 40 | 29.0 | 34.4 | 27.5 | 32.9 | 26.6 | schematic |
 
-Before trim, VREF at code 0 spreads by 0.93 % (one sigma of the 20 samples at tt; 0.90-0.95 %
-at the other corners) around 0.561 V, and the nominal part trims to code 13. A part stays in range while its untrimmed
-VREF lies between 8.5 % below and 7 % above the nominal part's, about 9 and 7.5 sigma.
+Each cell is the worst over that corner's runs. The start-up figures near 200 us are all on the
+1 ms ramp to 1.98 V at 85 C: that ramp passes 1.62 V, where the clock starts, 182 us before it
+ends, and VREF enters its 1 % band some 10-16 us after the ramp ends. The stretch noise row is
+missed at skew_sf_hot (listed in signoff/pending; stretch rows gate nothing).
 
-![Trimmed VREF against temperature at each corner](docs/vref_temp.png)
+The drawn blocks, each signed off alone (SIGNOFF PASS, commit ff94ed8):
 
-The curves are the trim bench's temperature sweeps from the `signoff run` above (schematic),
+| block | configuration | DRC, LVS | row on the block alone | area |
+|---|---|---|---|---|
+| cr_pnp8, 1:8 pnp array | signoff/cr_pnp8.toml | clean (KLayout and Magic), match | emitter drop against nine separate kit devices: -1.2e-5 uV (limit +-20 uV) | 1053.7 um2 |
+| cr_res, res_high_po array | signoff/cr_res.toml | clean (KLayout and Magic), match | resistor ratios against the unit counts: 1.1e-5 ppm worst (limit 100 ppm) | 14621 um2 |
+
+The planted layout fault (tests/faults/pnp8_strap_open.patch: one Q2 emitter strap left off in
+layout/cr_pnp8.tcl) is caught by LVS and by the cr_pnp8 row; the planted circuit fault of the
+macro (tests/faults/startup_pullup_gate.patch) by the supply-current row.
+
+![Layout of cr_pnp8](doc/cr_pnp8_layout.png)
+![Layout of cr_res](doc/cr_res_layout.png)
+
+Before trim, VREF at code 0 spreads by 0.94 % one sigma over the 20 samples at tt (0.92-0.96 %
+at the other corners) around 0.562 V, and the nominal part trims to code 12 at tt; the samples
+use codes 10 to 17. A part stays in range while its untrimmed VREF lies between about 8 % below
+and 7.5 % above the nominal part's.
+
+![Trimmed VREF against temperature at each corner](doc/vref_temp.png)
+
+The curves are the trim bench's temperature sweeps from the `signoff run` above (extracted core),
 plotted by `make plots`: each nominal part and its 20 mismatch samples, trimmed at 27 C.
 
 The trimmed-error rows take the worst of 1.62, 1.8 and 1.98 V after a single trim at 1.8 V with
-the tester's meter on VREF. The supply and temperature crossings that no corner holds are recorded
-in docs/crossings.md (`make crossings`).
+the tester's meter on VREF. The crossings of supply, temperature, process skews and passives
+that no locked corner holds are recorded, failures too, in doc/crossings.md (`make crossings`).
 
-Open items (the Python model, the drawn pnp and resistor arrays, the datasheet) are listed in
-signoff/pending, which CI prints. Design failures met so far are in docs/failures.md, and the
-review findings with the runs that cover them are in docs/review.md and doc/design_review.rst.
+The macro holds no logic (the trim pins are static levels), so it has no logic bench or digital
+flow. Open items (the Python model, its bench and planted fault, the cr_mirror bench, the
+datasheet, the stretch noise miss) are listed in signoff/pending, which CI prints. Design
+failures met so far are in doc/failures.md, and the review findings with the runs that cover
+them in doc/design_review.rst (run outputs of the review variants: doc/review_runs.md).
 
 ## Running it
 
-The project needs the machine's ngspice (with libngspice), xschem, the sky130A kit under
-$PDK_ROOT, Python 3 and the sign-off command `signoff`. signoff is the project's sign-off: only a
+The project needs the machine's ngspice (with libngspice), xschem, Magic, the sky130A kit under
+$PDK_ROOT (the variable PDK need not be set), Python 3 and the sign-off command `signoff`. signoff is the project's sign-off: only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
@@ -87,17 +113,22 @@ and the tests of the project's own code and measurements are
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs what is
 missing, runs `make test`, prints the open items and runs `signoff run` on every configuration
-in signoff/.
+in signoff/. Records too long for CI are make targets: `make crossings` (doc/crossings.md),
+`make review-runs` (doc/review_runs.md), `make plots` and `make layout-plots` (doc/*.png).
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
-| xschem/ | leaf cells and their symbols; cr_pnp8, cr_res and cr_trim are typed out by scripts/ |
-| spice/cacheref.spice | cacheref_core (loop open between GAMP and GMIR) and the macro cacheref |
+| xschem/ | leaf cells and their symbols; cr_pnp8, cr_res and cr_trim are typed out by scripts/gen_*.py |
+| spice/cacheref.spice | cacheref_core (loop open between GAMP and GMIR) and the macro cacheref, hand-written |
+| layout/ | Magic Tcl scripts of the drawn cells, cr_pnp8.tcl and cr_res.tcl (`make layout`) |
 | benches/ | ngspice decks and their measurement includes |
 | cacheref/ | the trim procedure (trim.py, `python3 -m cacheref.trim FILE.csv`) and the trim bench |
-| signoff/ | the configuration, the locked limits and the open items |
+| signoff/ | the macro's configuration, its locked limits, the drawn blocks' configurations (cr_pnp8.toml, cr_res.toml) and the open items |
+| crossings/ | the configuration of the crossings run, outside signoff/ so that CI does not run it |
+| scripts/ | netlist generators, the crossings and review-run records, the plot scripts |
+| doc/ | design failures, the review table, the crossings and review-run records, the plots |
 | tests/ | pytest tests; their inputs in tests/cases/, planted faults in tests/faults/ |
 
 ## Trim
