@@ -127,7 +127,9 @@ unmet=$(grep '^- row ' "$body" | grep -v -c '^- row [^,]*, met')
   echo "each row line is as signoff printed it, failures too."
   echo
   if [ -z "$other_calls" ] && [ -n "$schematic_calls" ]; then
-    echo "Netlists: signoff printed 'Schematic of ...' at every call that ran: the figures are on the schematic,"
+    echo "Netlists: signoff printed 'Schematic of ...' at every call that ran, as it does while any block"
+    echo "is a schematic; a name NAME.schematic below is a block simulated from its schematic, a bare"
+    echo "name a block simulated from its extracted layout (capacitance),"
   else
     echo "Netlists: signoff printed 'Schematic of ...' at:${schematic_calls:- none}; and not at:$other_calls"
     echo "(there the cells with a layout key are simulated from their extracted layout),"
