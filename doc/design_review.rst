@@ -100,7 +100,9 @@ The runs named below:
      - Amplifier input noise kept low (four W 40 / L 8 devices a side).
      - noise_1k stretch row, Run S: 1.57-1.86 uV/rtHz at four corners, 2.31 at skew_sf_hot,
        over the 2 uV/rtHz stretch bar (gates nothing; signoff/pending: stretch/noise_1k). The
-       model's noise estimate is not built (signoff/pending: model).
+       breakdown there (the pnp's 1/f base current 1.75 uV/rtHz of 2.31), the reasons it is out
+       of reach and three attempts are in doc/noise_attempts.md. The model's noise estimate is
+       not built (signoff/pending: model).
    * - R1. At the fs skew the macro never settled: a 31 us relaxation cycle, VREF 0.21-1.02 V,
        the start-up re-firing each period, at 1.62 and 1.8 V from -20 to 27 C.
      - serious

@@ -59,7 +59,8 @@ and C), fast_hot (ff, 1.98 V, 85 C, low R and C), skew_fs_cold (fs: slower NMOS,
 Each cell is the worst over that corner's runs. The start-up figures near 200 us are all on the
 1 ms ramp to 1.98 V at 85 C: that ramp passes 1.62 V, where the clock starts, 182 us before it
 ends, and VREF enters its 1 % band some 10-16 us after the ramp ends. The stretch noise row is
-missed at skew_sf_hot (listed in signoff/pending; stretch rows gate nothing).
+missed at skew_sf_hot (listed in signoff/pending; stretch rows gate nothing); doc/noise_attempts.md
+records why it is out of reach under the other limits, with three attempts.
 
 The drawn blocks, each signed off alone (SIGNOFF PASS, commit ff94ed8):
 
@@ -128,7 +129,7 @@ in signoff/. Records too long for CI are make targets: `make crossings` (doc/cro
 | signoff/ | the macro's configuration, its locked limits, the drawn blocks' configurations (cr_pnp8.toml, cr_res.toml) and the open items |
 | crossings/ | the configuration of the crossings run, outside signoff/ so that CI does not run it |
 | scripts/ | netlist generators, the crossings and review-run records, the plot scripts |
-| doc/ | design failures, the review table, the crossings and review-run records, the plots |
+| doc/ | design failures, the review table, the crossings, review-run and noise records, the plots |
 | tests/ | pytest tests; their inputs in tests/cases/, planted faults in tests/faults/ |
 
 ## Trim

@@ -165,3 +165,17 @@ extracted core), 0.08 uV/rtHz of noise at skew_sf_hot (a stretch row, 2.31 again
 the 200 us limit: that case is set by the ramp itself, since VREF is more than 1 % off
 while VDD still ramps and enters the band 14 us after the ramp ends). Start-up at skew_fs_cold
 became faster (52 us against 64 us at worst). The cases stay in the crossings record.
+
+## Output noise over the stretch bar at skew_sf_hot
+
+The stretch row noise_1k gives 2.31 uV/rtHz at skew_sf_hot against 2 uV/rtHz. The largest share
+is the pnp's 1/f base current (cr_pnp8 1.75 uV/rtHz, Q1 alone 1.44): the sf corner's n-well
+parameter (sw_nw_rs_mult 0.42) lowers the pnp's BF from 18.7 to 8.2, so Q1 draws 51 nA of base
+current. The pnp array,
+the resistors and the mirror alone give 1.86 uV/rtHz there, which leaves the amplifier 0.75
+against its 1.38. Three changes were run (doc/noise_attempts.md): the replica mirror at twice
+the area (2.28, start-up at 199.3 of 200 us), the pair's tail raised at the same supply (2.18,
+phase margin down to 40-44 degrees and VREF swinging), and the pair at twice the current with
+Cc and its replica doubled (2.14, start-up over 200 us and VREF swinging at ss with low R and C,
+-20 C). None met the bar without breaking a locked row, so the circuit was kept as it was; the
+row stays missed, a stretch row that gates nothing.
