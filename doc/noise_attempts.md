@@ -1,8 +1,9 @@
 # Output noise at 1 kHz at skew_sf_hot: analysis and three attempts
 
 The stretch row noise_1k asks for at most 2 uV/rtHz of output noise at 1 kHz (`.noise` in
-benches/noise.sp). The design of commit 96eae84 gives 1.57-1.86 uV/rtHz at four corners and
-2.31 uV/rtHz at skew_sf_hot (sf, 1.98 V, 85 C). This record holds the breakdown of that figure,
+benches/noise.sp). The full run recorded in the README (commit ff94ed8, the same circuit as
+96eae84) gives 1.57-1.86 uV/rtHz at four corners and 2.31 uV/rtHz at skew_sf_hot (sf, 1.98 V,
+85 C). This record holds the breakdown of that figure,
 an analysis of what sets each share, and three changes to the circuit, each run with signoff.
 
 Conclusion: 2 uV/rtHz at skew_sf_hot is out of reach under the other limits of the
@@ -28,11 +29,12 @@ schematics, as signoff runs the macro. The commands, one bench at one corner at 
 | supply at ss, low R and C, -20 C | `signoff sim crossings/cacheref_crossings.toml supply --corner ss_lowrc_cold` |
 | start-up | `signoff sim signoff/cacheref.toml startup --corner skew_sf_hot`; `signoff sim signoff/cacheref.toml startup --corner slow_cold --at vdd=1.98` |
 
-The start-up figures are the worst of each command's runs, which is in every case here the 1 ms
+The start-up figures are the worst of each command's runs (the rows startup and
+startup_supply_ends both take them); where every run printed a figure, the worst was the 1 ms
 ramp at 85 C. The breakdowns and the sizes marked "deck copy" were run differently: ngspice on a
 copy of the deck and cells that `signoff sim ... noise` wrote for the corner
-(build/signoff/cacheref.sim.noise/spec/noise/C/), with `print all` after the noise analysis, the
-sizes edited in the copied cells, and the device shares summed in quadrature by block. Those are
+(build/signoff/cacheref.sim.noise/spec/noise/C/), with `print all` after the noise analysis,
+the sizes edited in the copied cells, and the device shares summed in quadrature by block. Those are
 estimates for choosing what to try; none of them stands in for a signoff figure.
 
 The rows at 96eae84, run the same way (they agree with the README's full run):
@@ -43,8 +45,9 @@ The rows at 96eae84, run the same way (they agree with the README's full run):
 | psrr, dB (at least 40) | 54.67 | 52.68 | 56.05 | 55.53 | 52.45 |
 | phase_margin, deg (at least 55) | 62.28 | 66.05 | 59.21 | 63.43 | 61.50 |
 | supply_current, uA (at most 5) | 4.086 | | | | |
-| supply at ss_lowrc_cold, uA (at most 5) | 4.869 | | | | |
 | start-up, us (at most 200) | | 197.6 (1.98 V) | | | 191.6 |
+
+Supply at ss with low R and C, 1.62 V, -20 C (ss_lowrc_cold, at most 5 uA): 4.869 uA.
 
 ## Breakdown
 
@@ -158,8 +161,8 @@ rows allow 200 us.
 
 ## Attempt 1: the replica mirror at twice the area
 
-Change (cr_amp): NR, NX1 and NX2 from W 4 / L 20 to W 8 / L 20, at the same 79 nA, to halve the
-1/f part of the replica's noise; the larger gates slow the replica's pole a little.
+Change (cr_amp): NR, NX1 and NX2 from W 4 / L 20 to W 8 / L 20, at the same current (79 nA at
+tt), to halve the 1/f part of the replica's noise.
 
 | row | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot |
 |---|---|---|---|---|---|
@@ -167,12 +170,14 @@ Change (cr_amp): NR, NX1 and NX2 from W 4 / L 20 to W 8 / L 20, at the same 79 n
 | psrr, dB | 54.15 | 52.48 | 55.62 | 55.28 | 51.91 |
 | phase_margin, deg | 61.44 | 65.39 | 58.28 | 62.78 | 60.66 |
 | supply_current, uA | 4.084 | | | | |
-| supply at ss_lowrc_cold, uA | 4.867 | | | | |
 | start-up, us | | 199.3 (1.98 V) | | | 194.7 |
 
+Supply at ss with low R and C, 1.62 V, -20 C (ss_lowrc_cold, at most 5 uA): 4.867 uA.
+
 Every row checked is met, but the noise falls by 0.03 uV/rtHz only, and start-up at slow_cold,
-1.98 V, 85 C on the 1 ms ramp moves from 197.6 to 199.3 us of its 200 us limit: the slower
-replica costs the time that the last fix in doc/failures.md won.
+1.98 V, 85 C on the 1 ms ramp moves from 197.6 to 199.3 us of its 200 us limit. The larger
+gates load R, which slows the replica's pole; that is the likely cause (the pole was not
+measured), the same dip that the last start-up fix in doc/failures.md removed.
 
 ## Attempt 2: more current in the input pair at the same supply
 
@@ -186,12 +191,15 @@ current; N3 from W 12 to W 4.6 (12 x 1.0 / 2.6), so that X stays at Y's level.
 | psrr, dB | 55.24 | 53.79 | 56.54 | 56.42 | 53.25 |
 | phase_margin, deg | **41.53** | **43.99** | **39.70** | **42.41** | **41.84** |
 | supply_current, uA | **no figure**: VREF swung by 0.97 V over the averaging window | | | | |
-| supply at ss_lowrc_cold, uA | **no figure**: VREF swung by 1.23 V | | | | |
 | start-up, us | | **3 of 6 runs no figure** (1.98 V) | | | **2 of 6 runs no figure** |
 
-What it broke: the phase margin fell by about 20 degrees at every corner (a faster pair raises
-the unity-gain frequency, and stage 2 at a little over half its current has a little over half
-its gm, which pulls the pole at the mirror gate down). The supply bench found VREF swinging, by
+Supply at ss with low R and C, 1.62 V, -20 C (ss_lowrc_cold, at most 5 uA): no figure (VREF
+swung by 1.23 V over the averaging window).
+
+What it broke: the phase margin fell by about 20 degrees at every corner. The likely causes,
+not separated by a run: the faster pair raises the unity-gain frequency, and stage 2 at a little
+over half its current has a little over half its gm, which pulls the pole at the mirror gate
+down. The supply bench found VREF swinging, by
 0.97 V at tt and 1.23 V at ss with low R and C, -20 C, and printed no figure. Start-up printed no
 figure for the 1 us and 10 us ramps at -20 C at both corners and for the 1 ms ramp at 85 C at
 slow_cold, 1.98 V; the worst figure it did print was 193.1 us (skew_sf_hot, 85 C, 1 ms ramp).
@@ -204,8 +212,8 @@ W 12 to W 6 so that X stays at Y's level; Cc from two to four MIM units (CC3, CC
 hold the unity-gain frequency; CCR from one to two units (CCR2) to keep it Cc / 2; PBa, PBb,
 PC1a, PC1b, PC2a, PC2b from W 1 to W 2 and NR, NX1, NX2 from W 4 to W 8, so that the replica
 carries twice the current at the same density and keeps its pole with the doubled CCR. This is
-the change that the analysis favours most, without regard to the supply: it costs about 0.45 uA
-in the tail, 0.24 uA in the replica and three MIM units (6100 um2).
+the change that the analysis favours most, without regard to the supply: it costs 0.45 uA at
+tt (4.533 against 4.086 uA, below) and three MIM units (6100 um2).
 
 | row | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot |
 |---|---|---|---|---|---|
@@ -213,8 +221,10 @@ in the tail, 0.24 uA in the replica and three MIM units (6100 um2).
 | psrr, dB | 50.87 | 49.97 | 51.89 | 52.54 | 48.44 |
 | phase_margin, deg | 61.33 | 66.93 | 57.08 | 64.76 | 58.91 |
 | supply_current, uA | 4.533 | | | | |
-| supply at ss_lowrc_cold, uA | **no figure**: VREF swung by 1.09 V over the averaging window | | | | |
 | start-up, us | | **206.4** (1.98 V) | | | **200.7** |
+
+Supply at ss with low R and C, 1.62 V, -20 C (ss_lowrc_cold, at most 5 uA): no figure (VREF
+swung by 1.09 V over the averaging window).
 
 What it broke: start-up on the 1 ms ramp at 85 C went over 200 us at both corners, and at ss with
 low R and C, -20 C the supply bench found VREF swinging by 1.09 V and printed no figure (the
@@ -228,7 +238,7 @@ cause was not looked into). The loop held (57.1 degrees at fast_hot) and PSRR fe
 |---|---|---|---|
 | 96eae84 | 2.314 | 1.804 | none |
 | attempt 1 | 2.284 | 1.772 | none (start-up at 199.3 of 200 us) |
-| attempt 2 | 2.183 | 1.687 | phase margin at every corner; VREF swings at tt; start-up at -20 C, 1.98 V |
+| attempt 2 | 2.183 | 1.687 | phase margin at every corner; VREF swings at tt and ss, low R and C, -20 C; start-up runs without a figure at both corners |
 | attempt 3 | 2.141 | 1.649 | start-up at skew_sf_hot and slow_cold (1.98 V); VREF swings at ss, low R and C, -20 C |
 
 The noise at skew_sf_hot is set first by the pnp's 1/f base current at 85 C (1.75 of
