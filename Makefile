@@ -4,7 +4,8 @@ PYTHON ?= python3
 CELLS := cr_pnp8 cr_res cr_trim cr_mirror cr_amp cr_startup cr_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics layout layout-plots reference test signoff plots crossings review-runs clean
+.PHONY: all netlist schematics layout layout-plots reference test signoff plots crossings review-runs \
+	datasheet-runs datasheet-plots clean
 
 all: netlist layout
 
@@ -64,6 +65,16 @@ plots:
 # no locked corner holds (crossings/cacheref_crossings.toml), recorded in doc/crossings.md
 crossings: netlist layout
 	scripts/crossings.sh
+
+# The datasheet's curves, once and outside CI: PSRR, noise and start-up at the five corners,
+# the supply current, and the trim table at tt (build/datasheet, listed in runs.md)
+datasheet-runs: netlist layout
+	scripts/datasheet_runs.sh
+
+# The datasheet's plots from those runs (needs matplotlib)
+DATASHEET_SOURCE := schematic blocks with cr_pnp8 and cr_res extracted
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py build/datasheet doc "$(DATASHEET_SOURCE)"
 
 # The review's variants (no replica capacitor, no Rz), recorded in doc/review_runs.md
 review-runs:

@@ -1,0 +1,47 @@
+cacheref noise curve: output noise density of VREF from 1 Hz to 1 MHz, written for the datasheet
+.include ../spice/cacheref.spice
+.include trim_pins.inc
+.param vdd=1.8
+
+vsup vdd_src 0 dc {vdd} ac 0
+rsup vdd_src vdd 1
+
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cacheref
+cload vref 0 2p
+
+* Working point, away from the dead and weak states
+.nodeset v(vref)=0.6 v(xdut.xcore.a)=0.6 v(xdut.xcore.b)=0.6 v(xdut.xcore.eb)=0.55
+
+.control
+op
+let ws_vref = v(vref)
+let ws_r1 = v(xdut.xcore.b) - v(xdut.xcore.eb)
+.include working.ctl
+
+* The default sparse solver: KLU breaks .noise
+noise v(vref) vsup dec 20 1 1meg
+setplot noise1
+let vn_uv = 1e6*onoise_spectrum
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata noise_curve.txt vn_uv
+setplot noise2
+let vn_total_uv = 1e6*onoise_total
+print vn_total_uv
+
+* the noise row's figure at 1 kHz, and the poly resistors' share, as the noise bench reads them
+noise v(vref) vsup lin 1 1k 1k 1
+setplot noise3
+let vn_1k_uv = 1e6*onoise_spectrum
+let rz_noise_ok = 0
+let rz_noise_nv = 1e9*onoise_r.xdut.xcore.xamp.xrz1.x0.rbody_thermal
+let rz_noise_ok = rz_noise_nv gt 0
+if rz_noise_ok eq 1
+  print vn_1k_uv
+  print rz_noise_nv
+else
+  echo "Error: the res_high_po unit xamp.xrz1 shows no thermal noise"
+end
+.endc
+.end
