@@ -71,10 +71,12 @@ crossings: netlist layout
 datasheet-runs: netlist layout
 	scripts/datasheet_runs.sh
 
-# The datasheet's plots from those runs (needs matplotlib)
+# The datasheet's plots from those runs and its figures (build/datasheet/figures.md), with the
+# untrimmed spread from the trim logs of the last `make signoff` (needs matplotlib)
 DATASHEET_SOURCE := schematic blocks with cr_pnp8 and cr_res extracted
+TRIM_RUNS ?= build/signoff/cacheref/spec/trim
 datasheet-plots:
-	$(PYTHON) scripts/plot_datasheet.py build/datasheet doc "$(DATASHEET_SOURCE)"
+	$(PYTHON) scripts/plot_datasheet.py build/datasheet doc "$(DATASHEET_SOURCE)" $(TRIM_RUNS)
 
 # The review's variants (no replica capacitor, no Rz), recorded in doc/review_runs.md
 review-runs:

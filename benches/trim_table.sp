@@ -27,6 +27,8 @@ while tt_k lt 32
   alterparam code = $&tt_k
   reset
   tran 0.1u 400u
+  let tr_v = v(vref)
+  let tr_r1v = v(xdut.xcore.b) - v(xdut.xcore.eb)
   .include trim_table_point.ctl
   setplot const
   let tt_vref[tt_k] = {$tr_plot}.tr_vend

@@ -1,10 +1,9 @@
-* One code of the trim table, read after its transient: VREF at 400 us, which must have
-* moved by at most 10 uV after 300 us, with the core in its working state. Otherwise the
-* run stops before any figure is printed. The plot's name is left in tr_plot, since $& would
-* round VREF to six digits.
+* One code of the trim table, read after its transient. The deck leaves tr_v (VREF) and
+* tr_r1v (the drop across R1) in the transient plot and the code in tt_k. VREF at the end
+* must have moved by at most 10 uV after 300 us, over 0.5 V with 40 mV across R1, in a
+* run that reached 400 us; otherwise the run stops before any figure is printed.
+* The plot's name is left in tr_plot, since $& would round VREF to six digits.
 let tr_t = time
-let tr_v = v(vref)
-let tr_r1v = v(xdut.xcore.b) - v(xdut.xcore.eb)
 let tr_n = length(tr_t)
 let tr_late = tr_t ge 300e-6
 let tr_pp = vecmax(tr_v - 10*(1 - tr_late)) - vecmin(tr_v + 10*(1 - tr_late))
