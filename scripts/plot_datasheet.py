@@ -77,10 +77,10 @@ def at_frequency(freqs, values, f):
 
 
 def worst_in_band(freqs, values, low, high):
-    """Least value of a curve between low and high (both ends inside the sweep)."""
+    """Least value of a curve between low and high (both ends inside the sweep), and its frequency."""
     if freqs[0] > low * (1 + 1e-6) or freqs[-1] < high * (1 - 1e-6):
         raise DataError(f"the sweep {freqs[0]:g}-{freqs[-1]:g} Hz does not cover {low:g}-{high:g} Hz")
-    band = [v for f, v in zip(freqs, values) if low * (1 - 1e-6) <= f <= high * (1 + 1e-6)]
+    band = [(v, f) for f, v in zip(freqs, values) if low * (1 - 1e-6) <= f <= high * (1 + 1e-6)]
     return min(band)
 
 
@@ -273,14 +273,15 @@ def plot_startup(curves, out, source, commit):
 
 def figures(runs, trim_runs, psrr, noise):
     """The datasheet's figures as Markdown lines."""
-    lines = ["| corner | PSRR DC-1 kHz, dB | at 10 kHz | at 100 kHz | worst 1 Hz-1 MHz | "
+    lines = ["| corner | PSRR DC-1 kHz, dB | at 10 kHz | at 100 kHz | worst 1 Hz-1 MHz | at, kHz | "
              "noise at 1 kHz, uV/rtHz | rms 10 Hz-100 kHz, uV | rms 1 Hz-1 MHz, uV |",
-             "|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         f, p = psrr[corner]["frequency"], psrr[corner]["psrr_db"]
         nf, n = noise[corner]["frequency"], noise[corner]["vn_uv"]
-        lines.append(f"| {corner} | {worst_in_band(f, p, 1, 1e3):.1f} | {at_frequency(f, p, 1e4):.1f} "
-                     f"| {at_frequency(f, p, 1e5):.1f} | {worst_in_band(f, p, 1, 1e6):.1f} "
+        worst, worst_hz = worst_in_band(f, p, 1, 1e6)
+        lines.append(f"| {corner} | {worst_in_band(f, p, 1, 1e3)[0]:.1f} | {at_frequency(f, p, 1e4):.1f} "
+                     f"| {at_frequency(f, p, 1e5):.1f} | {worst:.1f} | {worst_hz / 1e3:.0f} "
                      f"| {at_frequency(nf, n, 1e3):.2f} | {rms_noise(nf, n, 10, 1e5):.1f} "
                      f"| {rms_noise(nf, n, 1, 1e6):.1f} |")
 

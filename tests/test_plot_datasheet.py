@@ -60,10 +60,10 @@ def test_value_outside_sweep_fails():
         sheet.at_frequency([1, 10], [80, 60], 20)
 
 
-@pytest.mark.parametrize("values", [[50, 60, 70, 30], [70, 60, 50, 30]])
-def test_worst_in_band_either_order(values):
+@pytest.mark.parametrize("values, at", [([50, 60, 70, 30], 1), ([70, 60, 50, 30], 1000)])
+def test_worst_in_band_either_order(values, at):
     # the 30 dB at 10 kHz lies outside the band
-    assert sheet.worst_in_band([1, 100, 1000, 1e4], values, 1, 1e3) == 50
+    assert sheet.worst_in_band([1, 100, 1000, 1e4], values, 1, 1e3) == (50, at)
 
 
 def test_worst_in_band_needs_the_whole_band():

@@ -77,8 +77,9 @@ macro (tests/faults/startup_pullup_gate.patch) by the supply-current row.
 
 Before trim, VREF at code 0 spreads by 0.94 % one sigma over the 20 samples at tt (0.92-0.96 %
 at the other corners) around 0.562 V, and the nominal part trims to code 12 at tt; the samples
-use codes 10 to 17. A part stays in range while its untrimmed VREF lies between about 8 % below
-and 7.5 % above the nominal part's.
+use codes 10 to 17. VREF at code 31 is 1.167 times VREF at code 0, so a part stays in range
+while its untrimmed VREF lies between 8.6 % below and 6.7 % above the nominal part's (the trim
+table in doc/datasheet.md).
 
 ![Trimmed VREF against temperature at each corner](doc/vref_temp.png)
 
@@ -90,10 +91,12 @@ the tester's meter on VREF. The crossings of supply, temperature, process skews 
 that no locked corner holds are recorded, failures too, in doc/crossings.md (`make crossings`).
 
 The macro holds no logic (the trim pins are static levels), so it has no logic bench or digital
-flow. Open items (the Python model, its bench and planted fault, the cr_mirror bench, the
-datasheet, the stretch noise miss) are listed in signoff/pending, which CI prints. Design
-failures met so far are in doc/failures.md, and the review findings with the runs that cover
-them in doc/design_review.rst (run outputs of the review variants: doc/review_runs.md).
+flow. The datasheet, with the curves of PSRR, start-up and noise at the five corners and the
+trim table, is doc/datasheet.md. Open items (the Python model, its bench and planted fault, the
+cr_mirror bench, the model's part of the datasheet, the stretch noise miss) are listed in
+signoff/pending, which CI prints. Design failures met so far are in doc/failures.md, and the
+review findings with the runs that cover them in doc/design_review.rst (run outputs of the
+review variants: doc/review_runs.md).
 
 ## Running it
 
@@ -114,7 +117,10 @@ and the tests of the project's own code and measurements are
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs what is
 missing, runs `make test`, prints the open items and runs `signoff run` on every configuration
 in signoff/. Records too long for CI are make targets: `make crossings` (doc/crossings.md),
-`make review-runs` (doc/review_runs.md), `make plots` and `make layout-plots` (doc/*.png).
+`make review-runs` (doc/review_runs.md), `make plots` and `make layout-plots` (doc/*.png), and
+`make datasheet-runs` and `make datasheet-plots` (the curves of doc/datasheet.md). The datasheet
+benches have [[bench]] entries in signoff/cacheref.toml that no row reads, and `signoff run`
+leaves such benches out, so CI does not run them.
 
 ## Layout of the project
 
@@ -128,7 +134,7 @@ in signoff/. Records too long for CI are make targets: `make crossings` (doc/cro
 | signoff/ | the macro's configuration, its locked limits, the drawn blocks' configurations (cr_pnp8.toml, cr_res.toml) and the open items |
 | crossings/ | the configuration of the crossings run, outside signoff/ so that CI does not run it |
 | scripts/ | netlist generators, the crossings and review-run records, the plot scripts |
-| doc/ | design failures, the review table, the crossings and review-run records, the plots |
+| doc/ | the datasheet, design failures, the review table, the crossings and review-run records, the plots |
 | tests/ | pytest tests; their inputs in tests/cases/, planted faults in tests/faults/ |
 
 ## Trim
