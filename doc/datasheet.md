@@ -194,10 +194,10 @@ at each corner. The spread is computed by `make datasheet-plots`.
 | skew_fs_cold | 0.5624 | 5.35 | 0.95 | 0.5503 | 0.5691 | 10-17 | 0.5987-0.6016 |
 | skew_sf_hot | 0.5610 | 5.26 | 0.94 | 0.5491 | 0.5680 | 10-17 | 0.5986-0.6013 |
 
-The samples draw every MOS device and resistor of the kit's mismatch model, so the spread
-holds the amplifier's offset, the mirror's ratio errors and the resistor ratios together. The
-kit gives the pnp_05v5_W3p40L3p40 device no mismatch parameters, so the pnp array's own
-mismatch is not in these figures. The split of the spread by source, with the amplifier
+The samples draw every device of the kit's mismatch model, so the spread holds the
+amplifier's offset, the mirror's ratio errors, the resistor ratios and the pnp array together:
+the kit's combined models give pnp_05v5_W3p40L3p40 IS and BF mismatch (0.13 and 0.45 times
+the sigmas of the W0p68 device), which the samples draw for each of the nine devices. The split of the spread by source, with the amplifier
 offset referred to VREF alone, comes from the model and is not given here. As a design
 estimate, not a run, an input offset of about 0.63 mV one sigma (doc/failures.md, "Relaxation
 cycle at the fs skew") through the loop's gain of about 5.8 gives about 3.7 mV one sigma at
