@@ -48,7 +48,7 @@ and C), fast_hot (ff, 1.98 V, 85 C, low R and C), skew_fs_cold (fs: slower NMOS,
 | start-up, 1 us / 10 us / 1 ms ramps, us | <= 200 | 40.4 | 64.5 | 25.3 | 52.3 | 191.6 | schematic and extracted core |
 | VREF at typical, trimmed, % | <= 0.4 | 0.169 | | | | | schematic and extracted core |
 | VREF at every corner, trimmed, % | <= 0.4 | 0.169 | 0.038 | 0.221 | 0.088 | 0.149 | schematic and extracted core |
-| model agreement, mV | <= 1 | not built | | | | | see signoff/pending |
+| model agreement, mV (`signoff sim`, see Model) | <= 1 | 0.0010 | 0.0010 | 0.0009 | 0.0009 | 0.0012 | extracted core |
 | noise at 1 kHz (stretch), uV/rtHz | <= 2 | 1.80 | 1.77 | 1.86 | 1.57 | **2.31, missed** | extracted core |
 | trimmed tempco at typical (stretch), ppm/C | <= 30 | 17.5 | | | | | extracted core |
 | start-up with +-6 mV input error, codes 0 and 31 (own row), us | <= 200 | 112.3 | 69.3 | 40.4 | 63.3 | 196.2 | schematic and extracted core |
@@ -90,8 +90,8 @@ the tester's meter on VREF. The crossings of supply, temperature, process skews 
 that no locked corner holds are recorded, failures too, in doc/crossings.md (`make crossings`).
 
 The macro holds no logic (the trim pins are static levels), so it has no logic bench or digital
-flow. Open items (the Python model, its bench and planted fault, the cr_mirror bench, the
-datasheet, the stretch noise miss) are listed in signoff/pending, which CI prints. Design
+flow. Open items (the model's planted fault, the datasheet, the stretch noise miss) are listed in
+signoff/pending, which CI prints. Design
 failures met so far are in doc/failures.md, and the review findings with the runs that cover
 them in doc/design_review.rst (run outputs of the review variants: doc/review_runs.md).
 
@@ -124,7 +124,7 @@ in signoff/. Records too long for CI are make targets: `make crossings` (doc/cro
 | spice/cacheref.spice | cacheref_core (loop open between GAMP and GMIR) and the macro cacheref, hand-written |
 | layout/ | Magic Tcl scripts of the drawn cells, cr_pnp8.tcl and cr_res.tcl (`make layout`) |
 | benches/ | ngspice decks and their measurement includes |
-| cacheref/ | the trim procedure (trim.py, `python3 -m cacheref.trim FILE.csv`) and the trim bench |
+| cacheref/ | the trim procedure (trim.py, `python3 -m cacheref.trim FILE.csv`), the trim bench, the model (model.py, blocks.py) and its bench |
 | signoff/ | the macro's configuration, its locked limits, the drawn blocks' configurations (cr_pnp8.toml, cr_res.toml) and the open items |
 | crossings/ | the configuration of the crossings run, outside signoff/ so that CI does not run it |
 | scripts/ | netlist generators, the crossings and review-run records, the plot scripts |
@@ -139,3 +139,46 @@ k; k = 0 is 8 % under nominal and k = 31 is 7.5 % over. Production trim measures
 code from the step with the switches' on-resistance, measures the codes either side, and keeps the
 closest. A closed switch leaves its on-resistance in R3, so each set bit is about 35 uV short of
 binary at tt.
+
+## Model
+
+cacheref/model.py solves the core's node equations at one temperature, supply and code, and
+every number in it comes from a run of one block alone at the core's own levels
+(cacheref/blocks.py):
+
+| quantity | block run |
+|---|---|
+| emitter current against emitter voltage of Q1 and of the eight Q2 | cr_pnp8 (extracted), emitters swept |
+| R2a, R2b, R1, R3 and the five segments | cr_res (extracted), every node held at the core's level |
+| each switch's conductance at the code | cr_trim, the core's current down the chain, segments as ideal resistors |
+| I1, I2, I3 against VSD | cr_mirror, gate set where M1 carries the core's current |
+| input offset V_os | cr_amp, GAMP held at the mirror gate, TAIL fed with M4's current; V_os is where stage 2 sinks M0's current |
+| noise densities at 1 kHz | .noise of cr_amp (input), cr_mirror (drains) and cr_pnp8 (emitters) |
+
+The model bench (`signoff sim signoff/cacheref.toml model --corner C`) trims the macro with the
+product procedure at 27 C and 1.8 V, sweeps it at the corner's supply from -20 to 85 C, runs the
+blocks until the levels hold, and compares the model with the macro at the code that the macro
+chose. Run one corner at a time on this commit (extracted cr_pnp8 and cr_res):
+
+| figure | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot |
+|---|---|---|---|---|---|
+| largest model - macro difference, -20..85 C, mV | 0.0010 | 0.0010 | 0.0009 | 0.0009 | 0.0012 |
+| code, macro and model's own trim | 12, 12 | 12, 12 | 13, 13 | 12, 12 | 13, 13 |
+| tempco at that code, model and macro, ppm/C | 17.55, 17.54 | 17.92, 17.91 | 16.57, 16.56 | 16.92, 16.91 | 15.47, 15.46 |
+| V_EB1 and dV_EB at 27 C, mV | 658.5, 54.46 | 659.7, 54.50 | 657.5, 54.42 | 659.3, 54.47 | 656.6, 54.42 |
+| V_os at 27 C, mV, and its gain to VREF | 0.212, 6.09 | 0.202, 6.09 | 0.217, 6.13 | 0.211, 6.09 | 0.213, 6.12 |
+| I3/I1 at 27 C | 1.00086 | 1.00091 | 1.00080 | 1.00090 | 1.00080 |
+| noise at 1 kHz, model and macro .noise, uV/rtHz | 1.82, 1.80 | 1.77, 1.77 | 1.87, 1.86 | 1.58, 1.57 | 2.32, 2.31 |
+| largest noise shares | amp 45 %, Q1 29 %, Q2 15 % | amp 41 %, Q1 31 %, Q2 17 % | amp 50 %, Q1 27 %, Q2 14 % | amp 49 %, Q1 24 %, Q2 14 % | Q1 39 %, amp 36 %, Q2 19 % |
+
+The noise is taken where benches/noise.sp runs (code 16, the corner's temperature and supply).
+The transfer of each source to VREF is the derivative of the solved VREF, so the loop is taken as
+ideal at 1 kHz, and M0 and stage 2, which move all branches together, are left out. The kit's
+W3p40 pnp carry 1/f noise six to ten times their shot noise at 1 kHz, and that is why the array
+makes up 40-57 % of the total.
+
+At 27 C the bench also prints the first-order form, VREF = (R3/R2)(V_EB1 + (R2/R1) dV_EB)
+with the measured V_EB1 and dV_EB (0.5973 V at tt), beside the full solution (0.5990 V). The
+difference is mostly the offset (0.21 mV times 6.1) and M3's VSD (I3/I1 of 1.0009).
+The block benches `mirror` (m2_ratio, m3_ratio, m3_slope_pct_v) and `amp_offset` (vos_mv)
+run the same blocks on their own, one mismatch sample a run, for the model's sigmas.

@@ -165,3 +165,31 @@ extracted core), 0.08 uV/rtHz of noise at skew_sf_hot (a stretch row, 2.31 again
 the 200 us limit: that case is set by the ramp itself, since VREF is more than 1 % off
 while VDD still ramps and enters the band 14 us after the ramp ends). Start-up at skew_fs_cold
 became faster (52 us against 64 us at worst). The cases stay in the crossings record.
+
+## Model: switch conductance read as a resistance
+
+The first model run at tt put VREF 36.4 mV under the macro at every temperature, while V_A, V_B,
+V_EB, the mirror gate and TAIL agreed to 10 uV, and VREF(31) came out equal to VREF(0). The
+cr_trim reader returns each switch's conductance, but R3(k) still combined it with its segment
+as if it were a resistance, so every position added almost nothing. R3(k) now takes each
+position as the segment in parallel with the switch's conductance, and a known-answer test with
+20 Ohm switches covers it. The model then met the macro within 1 uV at tt.
+
+## Model noise without the pnp's flicker noise
+
+With shot noise (2qI) at each emitter, the model gave 1.36 uV/rtHz at tt where the macro's
+.noise gave 1.80. The macro's breakdown showed the pnp at about 45 % of the total, almost all
+of it the kit's 1/f noise of the W3p40 device (Q1 alone 0.98 uV at VREF), where 2qI gives under
+0.2 uV. The emitter current densities now come from a .noise run of cr_pnp8 alone with its
+emitters held at the core's levels, and the model meets the macro's figure within a few percent.
+
+## Offset bench with stage 2, M4 and the tail in an open loop
+
+The first cr_amp offset deck let stage 2 drive the mirror gate with M4 feeding the tail from the
+same gate, and swept the input until M1 carried the core's current. Nominal it worked, but one
+mismatch sample of three hopped between a dead and a fully-on state from one 2 uV step to the
+next (56 crossings): without the core's main loop, stage 2, M4 and the tail form a positive
+loop. A servo that held the gate through a behavioural source failed to converge on mismatch
+samples and hung one run. The deck now holds the gate with a source at the level where M1
+carries the core's current, and takes the offset where stage 2 sinks exactly M0's current, as
+the model bench does at each corner's own levels.
