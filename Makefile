@@ -5,7 +5,7 @@ CELLS := cr_pnp8 cr_res cr_trim cr_mirror cr_amp cr_startup cr_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist schematics layout layout-plots reference test signoff plots crossings review-runs \
-	datasheet-runs datasheet-plots clean
+	datasheet-runs datasheet-plots model-records clean
 
 all: netlist layout
 
@@ -77,6 +77,12 @@ DATASHEET_SOURCE := schematic blocks with cr_pnp8 and cr_res extracted
 TRIM_RUNS ?= build/signoff/cacheref/spec/trim
 datasheet-plots:
 	$(PYTHON) scripts/plot_datasheet.py build/datasheet doc "$(DATASHEET_SOURCE)" $(TRIM_RUNS)
+
+# The model's long records, once and outside CI: block mismatch sigmas at each corner, 1,000
+# model samples a corner trimmed by the product procedure, and the planted model fault on a
+# patched copy, in doc/model_records.md
+model-records: netlist layout
+	scripts/model_records.sh
 
 # The review's variants (no replica capacitor, no Rz), recorded in doc/review_runs.md
 review-runs:

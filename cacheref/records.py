@@ -1,0 +1,639 @@
+"""The model's long records: block mismatch sigmas, 1,000 model samples a corner, trim on each.
+
+Each sample draws the amplifier's offset, the mirror's M2/M1 and M3/M1 ratios (together, with
+their covariance), the three resistor ratios and the pnp array's emitter drop from the sigmas
+that block runs over mismatch samples gave, applies them to the nominal Blocks of the corner
+(cacheref/recordbench.py) and trims the result with the product procedure.
+
+    python3 -m cacheref.records RUNS OUTPUT.md   (RUNS: the folder of scripts/model_records.sh)
+"""
+
+import copy
+import json
+import math
+import random
+import re
+import statistics
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from cacheref import model, trim
+from cacheref.model import Blocks, Curve, Junction, ModelError
+from cacheref.modelbench import METER
+
+CORNERS = ("tt", "slow_cold", "fast_hot", "skew_fs_cold", "skew_sf_hot")
+CODE_LOW, CODE_HIGH = 12, 19          # 01100 and 10011: every switch closed in one, open in the other
+OUTPUT = "model_blocks.json"
+SAMPLES = 1000
+SEED = 1
+BLOCK_SAMPLES = 20
+
+# sources in the order each sample draws them
+SOURCES = ("offset", "mirror", "r2a_r1", "r2b_r2a", "r3_r2a", "pnp")
+SOURCE_NAMES = {
+    "offset": "amplifier offset V_os",
+    "mirror": "mirror M2/M1 and M3/M1",
+    "r2a_r1": "R2a/R1",
+    "r2b_r2a": "R2b/R2a",
+    "r3_r2a": "R3/R2a",
+    "pnp": "pnp array emitter drop",
+}
+
+# The last full sign-off on ff94ed8 (`signoff run signoff/cacheref.toml`, trim bench logs):
+# 20 transistor samples a corner, extracted core
+TRANSISTOR_SIGMA_PCT = {"tt": 0.94, "slow_cold": 0.96, "fast_hot": 0.92, "skew_fs_cold": 0.95,
+                        "skew_sf_hot": 0.94}
+TRANSISTOR_WORST_PCT = {"tt": 0.268, "slow_cold": 0.258, "fast_hot": 0.249, "skew_fs_cold": 0.262,
+                        "skew_sf_hot": 0.232}
+TRANSISTOR_CODES = {"tt": "10-17", "slow_cold": "10-17", "fast_hot": "11-17",
+                    "skew_fs_cold": "10-17", "skew_sf_hot": "10-17"}
+
+
+class RecordError(ValueError):
+    pass
+
+
+# ---- the nominal Blocks as JSON ------------------------------------------------------------
+
+def blocks_json(b):
+    return {
+        "temp": b.temp, "vdd": b.vdd, "code": b.code,
+        "q1": {"volts": b.q1.log.x, "log_amps": b.q1.log.y},
+        "q2": {"volts": b.q2.log.x, "log_amps": b.q2.log.y},
+        "r2a": b.r2a, "r2b": b.r2b, "r1": b.r1, "r3fix": b.r3fix,
+        "segments": list(b.segments), "switches": list(b.switches),
+        "i1": {"vsd": b.i1.x, "amps": b.i1.y},
+        "i2": {"vsd": b.i2.x, "amps": b.i2.y},
+        "i3": {"vsd": b.i3.x, "amps": b.i3.y},
+        "vos": b.vos,
+    }
+
+
+def _junction(data, what):
+    log = Curve(data["volts"], data["log_amps"], what)
+    return Junction(log.x, [math.exp(y) for y in log.y], what)
+
+
+def blocks_from_json(data):
+    """Blocks from blocks_json; a missing or garbled entry fails."""
+    try:
+        b = Blocks(temp=_num(data["temp"], "temp"), vdd=_num(data["vdd"], "vdd"),
+                   code=int(data["code"]),
+                   q1=_junction(data["q1"], "Q1"), q2=_junction(data["q2"], "Q2"),
+                   r2a=_num(data["r2a"], "r2a"), r2b=_num(data["r2b"], "r2b"),
+                   r1=_num(data["r1"], "r1"), r3fix=_num(data["r3fix"], "r3fix"),
+                   segments=tuple(_num(v, "segment") for v in data["segments"]),
+                   switches=tuple(_num(v, "switch") for v in data["switches"]),
+                   i1=Curve(data["i1"]["vsd"], data["i1"]["amps"], "I1"),
+                   i2=Curve(data["i2"]["vsd"], data["i2"]["amps"], "I2"),
+                   i3=Curve(data["i3"]["vsd"], data["i3"]["amps"], "I3"),
+                   vos=_num(data["vos"], "vos"))
+    except (KeyError, TypeError) as e:
+        raise RecordError(f"model blocks: entry {e} missing or garbled") from None
+    except ModelError as e:
+        raise RecordError(f"model blocks: {e}") from None
+    if len(b.segments) != model.BITS or len(b.switches) != model.BITS:
+        raise RecordError("model blocks: five segments and five switches are needed")
+    return b
+
+
+def _num(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RecordError(f"{what}: {value!r} is not a number")
+    return float(value)
+
+
+def read_blocks(path):
+    """The two nominal builds (CODE_LOW, CODE_HIGH) of the record bench's JSON."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as e:
+        raise RecordError(f"cannot read {path}: {e.strerror}") from None
+    except json.JSONDecodeError as e:
+        raise RecordError(f"{path}: not JSON ({e.msg})") from None
+    builds = data.get("blocks") if isinstance(data, dict) else None
+    if not isinstance(builds, list) or len(builds) != 2:
+        raise RecordError(f"{path}: two builds of the blocks are needed")
+    low, high = (blocks_from_json(d) for d in builds)
+    if (low.code, high.code) != (CODE_LOW, CODE_HIGH):
+        raise RecordError(f"{path}: builds at codes {low.code} and {high.code}, "
+                          f"not {CODE_LOW} and {CODE_HIGH}")
+    return low, high
+
+
+# ---- the block runs over mismatch samples -------------------------------------------------
+
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_log(path, names):
+    """The figures names from one run's log; a missing, repeated or garbled value fails."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as e:
+        raise RecordError(f"cannot read {path}: {e.strerror}") from None
+    found = {}
+    for line in text.splitlines():
+        if re.match(r"^\s*Error", line):
+            raise RecordError(f"{path}: {line.strip()}")
+        m = FIGURE_LINE.match(line)
+        if m and m.group(1) in names:
+            if m.group(1) in found:
+                raise RecordError(f"{path}: {m.group(1)} printed twice")
+            try:
+                value = float(m.group(2))
+            except ValueError:
+                raise RecordError(f"{path}: {m.group(1)} = {m.group(2)!r} is not a number") from None
+            if not math.isfinite(value):
+                raise RecordError(f"{path}: {m.group(1)} is {value}")
+            found[m.group(1)] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise RecordError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def read_samples(folder, bench, corner, names, count=BLOCK_SAMPLES):
+    """Each sample's figures from a `signoff sim ... --samples N --out folder` run."""
+    runs = Path(folder) / "spec" / bench
+    out = []
+    for k in range(1, count + 1):
+        out.append(read_log(runs / f"{corner}_sample_{k}" / "run.log", names))
+    extra = runs / f"{corner}_sample_{count + 1}"
+    if extra.exists():
+        raise RecordError(f"{runs}: more than {count} samples")
+    return out
+
+
+def worst(values):
+    """The value farthest from zero, with its sign; the first of equal magnitudes."""
+    values = list(values)
+    if not values:
+        raise RecordError("worst: no values")
+    return max(values, key=abs)
+
+
+def sigma(values, what):
+    values = list(values)
+    if len(values) < 3:
+        raise RecordError(f"{what}: {len(values)} samples are too few for a sigma")
+    return statistics.stdev(values)
+
+
+def covariance(xs, ys):
+    xs, ys = list(xs), list(ys)
+    if len(xs) != len(ys) or len(xs) < 3:
+        raise RecordError("covariance: unequal or too few samples")
+    mx, my = statistics.fmean(xs), statistics.fmean(ys)
+    return sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / (len(xs) - 1)
+
+
+@dataclass
+class Sigmas:
+    """One sigma of each source: V_os and the emitter drop in V, the ratios relative."""
+    vos: float = 0.0
+    m2: float = 0.0
+    m3: float = 0.0
+    m23: float = 0.0                 # covariance of M2/M1 and M3/M1
+    r2a_r1: float = 0.0
+    r2b_r2a: float = 0.0
+    r3_r2a: float = 0.0
+    dveb: float = 0.0
+    counts: dict = field(default_factory=dict)
+
+    def scaled(self, source, factor):
+        """A copy with one source's sigma (and the mirror's covariance) times factor."""
+        out = copy.deepcopy(self)
+        names = {"offset": ("vos",), "mirror": ("m2", "m3"), "r2a_r1": ("r2a_r1",),
+                 "r2b_r2a": ("r2b_r2a",), "r3_r2a": ("r3_r2a",), "pnp": ("dveb",)}[source]
+        for name in names:
+            setattr(out, name, factor * getattr(out, name))
+        if source == "mirror":
+            out.m23 *= factor * factor
+        return out
+
+
+def read_sigmas(runs, corner, count=BLOCK_SAMPLES):
+    """The sigmas of one corner from the four block runs under runs/corner."""
+    base = Path(runs) / corner
+    amp = read_samples(base / "amp_offset", "amp_offset", corner, ["vos_mv"], count)
+    mirror = read_samples(base / "mirror", "mirror", corner, ["m2_ratio", "m3_ratio"], count)
+    res = read_samples(base / "res_ratio", "res_ratio", corner,
+                       ["r2_r1_err_ppm", "r2b_r2a_err_ppm", "r3_r2_err_ppm"], count)
+    pnp = read_samples(base / "pnp8_dveb", "pnp8_dveb", corner, ["dveb_mv"], count)
+    m2 = [s["m2_ratio"] for s in mirror]
+    m3 = [s["m3_ratio"] for s in mirror]
+    return Sigmas(
+        vos=1e-3 * sigma((s["vos_mv"] for s in amp), "vos_mv"),
+        m2=sigma(m2, "m2_ratio"), m3=sigma(m3, "m3_ratio"), m23=covariance(m2, m3),
+        r2a_r1=1e-6 * sigma((s["r2_r1_err_ppm"] for s in res), "r2_r1_err_ppm"),
+        r2b_r2a=1e-6 * sigma((s["r2b_r2a_err_ppm"] for s in res), "r2b_r2a_err_ppm"),
+        r3_r2a=1e-6 * sigma((s["r3_r2_err_ppm"] for s in res), "r3_r2_err_ppm"),
+        dveb=1e-3 * sigma((s["dveb_mv"] for s in pnp), "dveb_mv"),
+        counts={"amp_offset": len(amp), "mirror": len(mirror), "res_ratio": len(res),
+                "pnp8_dveb": len(pnp)})
+
+
+# ---- model samples ----------------------------------------------------------------------
+
+@dataclass
+class Draw:
+    """One sample's deviations from the nominal part."""
+    vos: float = 0.0         # V, added to V_os
+    m2: float = 0.0          # relative, I2 scaled by 1 + m2
+    m3: float = 0.0
+    r2a_r1: float = 0.0      # relative error of R2a/R1: R1 scaled by 1 / (1 + e)
+    r2b_r2a: float = 0.0     # R2b scaled by 1 + e
+    r3_r2a: float = 0.0      # R3 (fixed part and segments) scaled by 1 + e
+    dveb: float = 0.0        # V, emitter drop of Q1 over the eight Q2: Q2's curve moved down
+
+    def only(self, source):
+        keep = {"offset": ("vos",), "mirror": ("m2", "m3"), "r2a_r1": ("r2a_r1",),
+                "r2b_r2a": ("r2b_r2a",), "r3_r2a": ("r3_r2a",), "pnp": ("dveb",)}[source]
+        return Draw(**{k: getattr(self, k) for k in keep})
+
+
+def draws(sig, count=SAMPLES, seed=SEED):
+    """count draws from the sigmas; seven unit normals a sample, always in one order."""
+    rng = random.Random(seed)
+    # the mirror pair through the Cholesky factor of its covariance
+    a = sig.m2
+    b = sig.m23 / a if a > 0 else 0.0
+    c2 = sig.m3 ** 2 - b ** 2
+    if c2 < -1e-12 * max(sig.m3 ** 2, 1e-30):
+        raise RecordError("mirror covariance is not positive semi-definite")
+    c = math.sqrt(max(c2, 0.0))
+    out = []
+    for _ in range(count):
+        z = [rng.gauss(0.0, 1.0) for _ in range(7)]
+        out.append(Draw(vos=sig.vos * z[0], m2=a * z[1], m3=b * z[1] + c * z[2],
+                        r2a_r1=sig.r2a_r1 * z[3], r2b_r2a=sig.r2b_r2a * z[4],
+                        r3_r2a=sig.r3_r2a * z[5], dveb=sig.dveb * z[6]))
+    return out
+
+
+class Part:
+    """A model part: the nominal builds with one sample's deviations, solved at any code."""
+
+    def __init__(self, low, high, draw=Draw()):
+        self.low, self.high, self.draw = low, high, draw
+        self.base = apply(low, draw)
+        self._vref = {}
+
+    def blocks(self, code):
+        """The part at code: each switch closed or open as measured in one of the two builds."""
+        if not 0 <= code < trim.CODES:
+            raise RecordError(f"code {code} is outside 0..{trim.CODES - 1}")
+        switches = []
+        for bit in range(model.BITS):
+            want_open = (code >> bit) & 1
+            from_low = ((CODE_LOW >> bit) & 1) == want_open
+            switches.append((self.low if from_low else self.high).switches[bit])
+        b = copy.copy(self.base)
+        b.code, b.switches = code, tuple(switches)
+        return b
+
+    def vref(self, code, load=METER):
+        key = (code, load)
+        if key not in self._vref:
+            self._vref[key] = model.solve(self.blocks(code), load).vref
+        return self._vref[key]
+
+
+def apply(b, d):
+    """b with the deviations d: V_os added, I2 and I3 scaled, R1, R2b, R3 against R2a, Q2 moved."""
+    out = copy.copy(b)
+    out.vos = b.vos + d.vos
+    if d.m2:
+        out.i2 = Curve(b.i2.x, [y * (1 + d.m2) for y in b.i2.y], b.i2.what)
+    if d.m3:
+        out.i3 = Curve(b.i3.x, [y * (1 + d.m3) for y in b.i3.y], b.i3.what)
+    out.r1 = b.r1 / (1 + d.r2a_r1)
+    out.r2b = b.r2b * (1 + d.r2b_r2a)
+    out.r3fix = b.r3fix * (1 + d.r3_r2a)
+    out.segments = tuple(s * (1 + d.r3_r2a) for s in b.segments)
+    if d.dveb:
+        out.q2 = copy.copy(b.q2)
+        out.q2.log = Curve([x - d.dveb for x in b.q2.log.x], b.q2.log.y, b.q2.what)
+    return out
+
+
+@dataclass
+class SampleResult:
+    vref0: float                  # VREF at code 0, 27 C, 1.8 V, meter on
+    alone: dict                   # VREF at code 0 with each source alone
+    code: int = None              # None: the trim refused the part
+    in_range: bool = False
+    residual_pct: float = None    # VREF at the code, meter off, against 0.600 V
+    refused: str = ""
+
+
+def run_sample(low, high, d, sources=SOURCES):
+    part = Part(low, high, d)
+    alone = {s: Part(low, high, d.only(s)).vref(0) for s in sources}
+    vref0 = part.vref(0)
+    try:
+        result = trim.trim(part.vref)
+    except trim.TrimError as e:
+        return SampleResult(vref0=vref0, alone=alone, refused=str(e))
+    return SampleResult(vref0=vref0, alone=alone, code=result.code, in_range=result.in_range,
+                        residual_pct=trim.err_pct(part.vref(result.code, model.NO_LOAD)))
+
+
+@dataclass
+class CornerRecord:
+    corner: str
+    sigmas: Sigmas
+    nominal_vref0: float
+    nominal_code: int
+    nominal_vref: dict             # code: VREF with the meter
+    offset_gain: float             # dVREF/dV_os at code 0
+    mean0: float
+    sigma0: float
+    alone: dict                    # source: sigma at VREF
+    in_range: int
+    refused: int
+    count: int
+    residual_worst: float
+    residual_sigma: float
+    codes: tuple
+    failures: list = field(default_factory=list)
+    builds: tuple = ()
+
+    @property
+    def offset_at_vref(self):
+        return self.sigmas.vos * abs(self.offset_gain)
+
+
+def fault_model(low, high, m3_error):
+    """The nominal part with I3 scaled by 1 + m3_error, trimmed: what the model makes of it."""
+    part = Part(low, high, Draw(m3=m3_error))
+    v0, v31 = part.vref(0), part.vref(31)
+    try:
+        result = trim.trim(part.vref)
+    except trim.TrimError as e:
+        return f"VREF {v0:.4f} V at code 0, {v31:.4f} V at code 31; the trim refuses the part ({e})"
+    state = "in range" if result.in_range else "out of range"
+    return (f"VREF {v0:.4f} V at code 0, {v31:.4f} V at code 31; the trim picks code "
+            f"{result.code}, {state}, {result.meas_err_pct:+.1f} % at that code")
+
+
+def run_corner(corner, low, high, sig, count=SAMPLES, seed=SEED):
+    nominal = Part(low, high)
+    nominal_trim = trim.trim(nominal.vref)
+    results = [run_sample(low, high, d) for d in draws(sig, count, seed)]
+    vref0 = [r.vref0 for r in results]
+    trimmed = [r for r in results if r.code is not None]
+    residuals = [r.residual_pct for r in trimmed]
+    return CornerRecord(
+        corner=corner, sigmas=sig, nominal_vref0=nominal.vref(0), nominal_code=nominal_trim.code,
+        nominal_vref={k: nominal.vref(k) for k in (0, CODE_LOW, CODE_HIGH, 31)},
+        offset_gain=model.offset_gain(nominal.blocks(0)),
+        mean0=statistics.fmean(vref0), sigma0=sigma(vref0, "VREF(0)"),
+        alone={s: sigma((r.alone[s] for r in results), s) for s in SOURCES},
+        in_range=sum(1 for r in trimmed if r.in_range), refused=len(results) - len(trimmed),
+        count=len(results),
+        residual_worst=worst(residuals) if residuals else math.nan,
+        residual_sigma=statistics.stdev(residuals) if len(residuals) > 2 else math.nan,
+        codes=(min(r.code for r in trimmed), max(r.code for r in trimmed)) if trimmed else (),
+        failures=[r.refused for r in results if r.refused][:3], builds=(low, high))
+
+
+# ---- the record ---------------------------------------------------------------------------
+
+def read_calls(path):
+    """Lines 'key<TAB>exit code<TAB>command<TAB>out folder' of scripts/model_records.sh."""
+    calls = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as e:
+        raise RecordError(f"cannot read {path}: {e.strerror}") from None
+    for n, line in enumerate(lines, 1):
+        parts = line.split("\t")
+        if len(parts) != 4 or not parts[1].lstrip("-").isdigit():
+            raise RecordError(f"{path}, line {n}: garbled")
+        calls[parts[0]] = {"rc": int(parts[1]), "command": parts[2], "out": parts[3]}
+    return calls
+
+
+def pct(value, of):
+    return 100 * value / of
+
+
+def corner_table(records):
+    rows = [
+        "| figure | " + " | ".join(r.corner for r in records) + " |",
+        "|---|" + "---|" * len(records),
+    ]
+
+    def row(name, cells):
+        rows.append(f"| {name} | " + " | ".join(cells) + " |")
+
+    row("nominal VREF at code 0, V (meter on)", [f"{r.nominal_vref0:.5f}" for r in records])
+    row("nominal code (model's own trim)", [str(r.nominal_code) for r in records])
+    row("untrimmed VREF at code 0, mean, V", [f"{r.mean0:.5f}" for r in records])
+    row("untrimmed one sigma, mV", [f"{1e3 * r.sigma0:.2f}" for r in records])
+    row("untrimmed one sigma, %", [f"{pct(r.sigma0, r.mean0):.2f}" for r in records])
+    row("transistors, 20 samples, one sigma, %",
+        [f"{TRANSISTOR_SIGMA_PCT[r.corner]:.2f}" for r in records])
+    row("offset gain dVREF/dV_os at code 0", [f"{r.offset_gain:.3f}" for r in records])
+    row("V_os referred to VREF, one sigma, mV",
+        [f"{1e3 * r.offset_at_vref:.2f}" for r in records])
+    row("V_os referred to VREF, one sigma, %",
+        [f"{pct(r.offset_at_vref, r.mean0):.2f}" for r in records])
+    row("parts in range", [f"{r.in_range} of {r.count}" for r in records])
+    row("parts the trim refused", [str(r.refused) for r in records])
+    row("codes chosen", [f"{r.codes[0]}-{r.codes[1]}" if r.codes else "none" for r in records])
+    row("transistors' codes, 20 samples", [TRANSISTOR_CODES[r.corner] for r in records])
+    row("residual after trim, 27 C, 1.8 V, worst, %",
+        [f"{r.residual_worst:+.3f}" for r in records])
+    row("residual after trim, one sigma, %", [f"{r.residual_sigma:.3f}" for r in records])
+    row("transistors, worst of 1.62/1.8/1.98 V, %",
+        [f"{TRANSISTOR_WORST_PCT[r.corner]:.3f}" for r in records])
+    return rows
+
+
+def source_table(records):
+    rows = [
+        "| source alone | " + " | ".join(f"{r.corner}, mV (share)" for r in records) + " |",
+        "|---|" + "---|" * len(records),
+    ]
+    for s in SOURCES:
+        cells = [f"{1e3 * r.alone[s]:.2f} ({100 * (r.alone[s] / r.sigma0) ** 2:.0f} %)"
+                 for r in records]
+        rows.append(f"| {SOURCE_NAMES[s]} | " + " | ".join(cells) + " |")
+    cells = [f"{100 * sum(r.alone[s] ** 2 for s in SOURCES) / r.sigma0 ** 2:.0f} %" for r in records]
+    rows.append("| sum of the shares | " + " | ".join(cells) + " |")
+    return rows
+
+
+def sigma_table(records):
+    rows = [
+        "| block run (samples) | figure | " + " | ".join(r.corner for r in records) + " |",
+        "|---|---|" + "---|" * len(records),
+    ]
+    lines = [
+        ("amp_offset", "V_os, mV", lambda s: f"{1e3 * s.vos:.3f}"),
+        ("mirror", "M2/M1, %", lambda s: f"{100 * s.m2:.3f}"),
+        ("mirror", "M3/M1, %", lambda s: f"{100 * s.m3:.3f}"),
+        ("mirror", "correlation of M2/M1 and M3/M1",
+         lambda s: f"{s.m23 / (s.m2 * s.m3):+.2f}" if s.m2 * s.m3 > 0 else "none"),
+        ("res_ratio", "R2a/R1, ppm", lambda s: f"{1e6 * s.r2a_r1:.0f}"),
+        ("res_ratio", "R2b/R2a, ppm", lambda s: f"{1e6 * s.r2b_r2a:.0f}"),
+        ("res_ratio", "R3/R2a, ppm", lambda s: f"{1e6 * s.r3_r2a:.0f}"),
+        ("pnp8_dveb", "emitter drop, mV", lambda s: f"{1e3 * s.dveb:.4f}"),
+    ]
+    for bench, name, text in lines:
+        counts = {r.sigmas.counts.get(bench) for r in records}
+        count = "/".join(str(c) for c in sorted(counts))
+        rows.append(f"| {bench} ({count}) | {name} | " + " | ".join(text(r.sigmas) for r in records) + " |")
+    return rows
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m cacheref.records RUNS OUTPUT.md", file=sys.stderr)
+        return 2
+    runs, output = Path(argv[0]), Path(argv[1])
+    failures = []
+    try:
+        calls = read_calls(runs / "calls.tsv")
+    except RecordError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    for key, call in calls.items():
+        if call["rc"] != 0 and not key.startswith("fault"):
+            failures.append(f"`{call['command']}` exited {call['rc']}")
+
+    records = []
+    for corner in CORNERS:
+        try:
+            sig = read_sigmas(runs, corner)
+            low, high = read_blocks(runs / corner / "model_blocks" / "spec" / "model_blocks"
+                                    / corner / OUTPUT)
+            records.append(run_corner(corner, low, high, sig))
+            r = records[-1]
+            print(f"{corner}: VREF(0) {r.mean0:.5f} V, sigma {pct(r.sigma0, r.mean0):.3f} %, "
+                  f"{r.in_range} of {r.count} in range, worst residual {r.residual_worst:+.3f} %",
+                  file=sys.stderr)
+        except (RecordError, ModelError, trim.TrimError) as e:
+            failures.append(f"{corner}: {e}")
+            print(f"error: {corner}: {e}", file=sys.stderr)
+
+    fault, fault_values = {}, {}
+    for key in ("fault_design", "fault_patched"):
+        call = calls.get(key)
+        if call is None:
+            fault[key] = "not run"
+            failures.append(f"{key}: no call")
+            continue
+        try:
+            values = read_log(Path(call["out"]) / "spec" / "mirror" / "tt" / "run.log",
+                              ["m2_ratio", "m3_ratio"])
+            fault[key] = f"m2_ratio {values['m2_ratio']:.5f}, m3_ratio {values['m3_ratio']:.5f}"
+            fault_values[key] = values["m3_ratio"]
+        except RecordError as e:
+            fault[key] = f"FAILED (exit {call['rc']}): {e}"
+            if key == "fault_design":
+                failures.append(f"{key}: {e}")
+
+    # what the model makes of the patched mirror: the tt part with I3 scaled by the patched ratio
+    tt = next((r for r in records if r.corner == "tt"), None)
+    if tt and "fault_patched" in fault_values and "fault_design" in fault_values:
+        scale = fault_values["fault_patched"] / fault_values["fault_design"] - 1
+        try:
+            fault["model"] = fault_model(*tt.builds, scale)
+        except (RecordError, ModelError) as e:
+            fault["model"] = f"the model fails: {e}"
+
+    text = render(records, calls, fault, failures, runs)
+    output.write_text(text)
+    print(f"wrote {output}; {len(failures)} failures", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def _git(*args):
+    try:
+        return subprocess.run(["git", *args], capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return ""
+
+
+def render(records, calls, fault, failures, runs):
+    rev = _git("rev-parse", "--short", "HEAD") or "unknown"
+    tree = "a clean tree" if not _git("status", "--porcelain") else "a tree with uncommitted changes"
+    lines = [
+        "# Model records",
+        "",
+        f"Generated by `make model-records` (scripts/model_records.sh and cacheref/records.py) on "
+        f"commit {rev}, {tree}. Do not edit by hand. Every figure below is from the Python model "
+        "(cacheref/model.py) unless it says transistors.",
+        "",
+        "## Block mismatch sigmas",
+        "",
+        f"One sigma of each source from {BLOCK_SAMPLES} fixed-seed mismatch samples of its block run at "
+        "each corner. The block runs are at the corner's own process, supply and temperature, "
+        "while the model samples below are at the tester's 27 C and 1.8 V. amp_offset and mirror "
+        "run schematic blocks, res_ratio and pnp8_dveb the extracted cr_res and cr_pnp8. "
+        "A sigma from 20 samples is itself uncertain by about 16 % one sigma.",
+        "",
+        *sigma_table(records),
+        "",
+        "## Model samples",
+        "",
+        f"{SAMPLES} model samples a corner (seed {SEED}). Each applies its draws to the corner's "
+        f"nominal Blocks, built by the model_blocks bench at 27 C and 1.8 V with the tester's meter "
+        f"at codes {CODE_LOW} and {CODE_HIGH}, solves VREF at the codes that the product trim "
+        "(cacheref/trim.py) asks for, and keeps the code that it picks. The residual is VREF at "
+        "that code with the meter off, at 27 C and 1.8 V only. The transistor figures are the 20 "
+        "samples a corner of `signoff run signoff/cacheref.toml` on ff94ed8 (extracted core), "
+        "whose trimmed error is the worst of 1.62, 1.8 and 1.98 V.",
+        "",
+        *corner_table(records),
+        "",
+        "### Untrimmed spread by source",
+        "",
+        "VREF at code 0 (27 C, 1.8 V, meter on) with one source drawn alone, on the same draws as "
+        "the full samples: one sigma at VREF and its share of the full variance.",
+        "",
+        *source_table(records),
+        "",
+        "### Nominal model part",
+        "",
+        "| corner | " + " | ".join(f"VREF at code {k}, V" for k in (0, CODE_LOW, CODE_HIGH, 31)) + " |",
+        "|---|" + "---|" * 4,
+    ]
+    for r in records:
+        lines.append(f"| {r.corner} | " + " | ".join(f"{r.nominal_vref[k]:.5f}"
+                                                    for k in (0, CODE_LOW, CODE_HIGH, 31)) + " |")
+    lines += [
+        "",
+        "## Planted model fault",
+        "",
+        "tests/faults/mirror_m3_short.patch applied to a copy of the commit (git archive into "
+        f"{runs}/fault, patch -p1, make netlist), and the mirror bench at tt beside the design's:",
+        "",
+        "| netlist | call | figures |",
+        "|---|---|---|",
+    ]
+    for key, name in (("fault_design", "design"), ("fault_patched", "patched copy")):
+        call = calls.get(key, {"command": "not run"})
+        lines.append(f"| {name} | `{call['command']}` | {fault.get(key, 'not run')} |")
+    lines += ["", "The model's tt part with I3 scaled by the patched over the design's m3_ratio: "
+              + fault.get("model", "not computed (a mirror run or the tt record is missing)") + "."]
+    lines += ["", "## Calls", ""]
+    for key, call in calls.items():
+        lines.append(f"- `{call['command']}`: exit {call['rc']}")
+    lines += ["", "## Failures", ""]
+    lines += [f"- {f}" for f in failures] or ["None."]
+    for r in records:
+        for f in r.failures:
+            lines.append(f"- {r.corner}: the trim refused a model part: {f}")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    sys.exit(main())
