@@ -155,13 +155,16 @@ def read_log(path, names):
     return found
 
 
-def read_samples(folder, bench, corner, names, count=BLOCK_SAMPLES):
-    """Each sample's figures from a `signoff sim ... --samples N --out folder` run."""
+def read_samples(folder, bench, where, names, count=BLOCK_SAMPLES):
+    """Each sample's figures from a `signoff sim ... --samples N --out folder` run.
+
+    where: the corner, with signoff's _temp_T_vdd_V after it for a run with --at.
+    """
     runs = Path(folder) / "spec" / bench
     out = []
     for k in range(1, count + 1):
-        out.append(read_log(runs / f"{corner}_sample_{k}" / "run.log", names))
-    extra = runs / f"{corner}_sample_{count + 1}"
+        out.append(read_log(runs / f"{where}_sample_{k}" / "run.log", names))
+    extra = runs / f"{where}_sample_{count + 1}"
     if extra.exists():
         raise RecordError(f"{runs}: more than {count} samples")
     return out
@@ -215,14 +218,24 @@ class Sigmas:
         return out
 
 
-def read_sigmas(runs, corner, count=BLOCK_SAMPLES):
-    """The sigmas of one corner from the four block runs under runs/corner."""
+TESTER = "_tester"      # folders of the runs at the tester's 27 C and 1.8 V
+
+
+def read_sigmas(runs, corner, count=BLOCK_SAMPLES, tester=False):
+    """The sigmas of one corner from the four block runs under runs/corner.
+
+    tester: amp_offset, mirror and pnp8_dveb from their runs at 27 C and 1.8 V (tt is there).
+    """
     base = Path(runs) / corner
-    amp = read_samples(base / "amp_offset", "amp_offset", corner, ["vos_mv"], count)
-    mirror = read_samples(base / "mirror", "mirror", corner, ["m2_ratio", "m3_ratio"], count)
+    again = tester and corner != "tt"
+    amp_at = f"{corner}_temp_27.0_vdd_1.8" if again else corner
+    pnp_at = f"{corner}_temp_27.0" if again else corner
+    suffix = TESTER if again else ""
+    amp = read_samples(base / f"amp_offset{suffix}", "amp_offset", amp_at, ["vos_mv"], count)
+    mirror = read_samples(base / f"mirror{suffix}", "mirror", amp_at, ["m2_ratio", "m3_ratio"], count)
     res = read_samples(base / "res_ratio", "res_ratio", corner,
                        ["r2_r1_err_ppm", "r2b_r2a_err_ppm", "r3_r2_err_ppm"], count)
-    pnp = read_samples(base / "pnp8_dveb", "pnp8_dveb", corner, ["dveb_mv"], count)
+    pnp = read_samples(base / f"pnp8_dveb{suffix}", "pnp8_dveb", pnp_at, ["dveb_mv"], count)
     m2 = [s["m2_ratio"] for s in mirror]
     m3 = [s["m3_ratio"] for s in mirror]
     return Sigmas(
@@ -361,6 +374,9 @@ class CornerRecord:
     codes: tuple
     failures: list = field(default_factory=list)
     builds: tuple = ()
+    tester: "CornerRecord" = None    # the same with the block sigmas at 27 C and 1.8 V
+    nonlinear: float = 0.0           # rms of VREF(0) less the sum of the sources alone
+    offset_mirror: float = 0.0       # correlation of the offset's and the mirror's parts
 
     @property
     def offset_at_vref(self):
@@ -370,14 +386,17 @@ class CornerRecord:
 def fault_model(low, high, m3_error):
     """The nominal part with I3 scaled by 1 + m3_error, trimmed: what the model makes of it."""
     part = Part(low, high, Draw(m3=m3_error))
-    v0, v31 = part.vref(0), part.vref(31)
+    v0 = part.vref(0)
+    head = f"VREF {v0:.4f} V at code 0 ({pct(v0 - Part(low, high).vref(0), 0.6):+.0f} % of 0.600 V)"
     try:
         result = trim.trim(part.vref)
     except trim.TrimError as e:
-        return f"VREF {v0:.4f} V at code 0, {v31:.4f} V at code 31; the trim refuses the part ({e})"
+        return f"{head}; the trim refuses the part ({e})"
+    except ModelError as e:
+        return f"{head}; the model has no solution at a higher code ({e}), so the part cannot be trimmed"
     state = "in range" if result.in_range else "out of range"
-    return (f"VREF {v0:.4f} V at code 0, {v31:.4f} V at code 31; the trim picks code "
-            f"{result.code}, {state}, {result.meas_err_pct:+.1f} % at that code")
+    return (f"{head}; the trim picks code {result.code}, {state}, "
+            f"{result.meas_err_pct:+.1f} % at that code")
 
 
 def run_corner(corner, low, high, sig, count=SAMPLES, seed=SEED):
@@ -385,6 +404,14 @@ def run_corner(corner, low, high, sig, count=SAMPLES, seed=SEED):
     nominal_trim = trim.trim(nominal.vref)
     results = [run_sample(low, high, d) for d in draws(sig, count, seed)]
     vref0 = [r.vref0 for r in results]
+    # how far the sources are from adding linearly, and the draws' chance correlation
+    base = nominal.vref(0)
+    summed = [sum(r.alone[s] - base for s in SOURCES) for r in results]
+    apart = [v - base - t for v, t in zip(vref0, summed)]
+    offset = [r.alone["offset"] for r in results]
+    mirror = [r.alone["mirror"] for r in results]
+    linked = (covariance(offset, mirror) / (statistics.stdev(offset) * statistics.stdev(mirror))
+              if min(statistics.pstdev(offset), statistics.pstdev(mirror)) > 0 else 0.0)
     trimmed = [r for r in results if r.code is not None]
     residuals = [r.residual_pct for r in trimmed]
     return CornerRecord(
@@ -398,7 +425,8 @@ def run_corner(corner, low, high, sig, count=SAMPLES, seed=SEED):
         residual_worst=worst(residuals) if residuals else math.nan,
         residual_sigma=statistics.stdev(residuals) if len(residuals) > 2 else math.nan,
         codes=(min(r.code for r in trimmed), max(r.code for r in trimmed)) if trimmed else (),
-        failures=[r.refused for r in results if r.refused][:3], builds=(low, high))
+        failures=[r.refused for r in results if r.refused][:3], builds=(low, high),
+        nonlinear=statistics.pstdev(apart), offset_mirror=linked)
 
 
 # ---- the record ---------------------------------------------------------------------------
@@ -436,6 +464,8 @@ def corner_table(records):
     row("untrimmed VREF at code 0, mean, V", [f"{r.mean0:.5f}" for r in records])
     row("untrimmed one sigma, mV", [f"{1e3 * r.sigma0:.2f}" for r in records])
     row("untrimmed one sigma, %", [f"{pct(r.sigma0, r.mean0):.2f}" for r in records])
+    row("untrimmed one sigma, block sigmas at 27 C and 1.8 V, %",
+        [f"{pct(r.tester.sigma0, r.tester.mean0):.2f}" if r.tester else "not run" for r in records])
     row("transistors, 20 samples, one sigma, %",
         [f"{TRANSISTOR_SIGMA_PCT[r.corner]:.2f}" for r in records])
     row("offset gain dVREF/dV_os at code 0", [f"{r.offset_gain:.3f}" for r in records])
@@ -466,6 +496,10 @@ def source_table(records):
         rows.append(f"| {SOURCE_NAMES[s]} | " + " | ".join(cells) + " |")
     cells = [f"{100 * sum(r.alone[s] ** 2 for s in SOURCES) / r.sigma0 ** 2:.0f} %" for r in records]
     rows.append("| sum of the shares | " + " | ".join(cells) + " |")
+    rows.append("| correlation of the offset's and the mirror's parts (chance) | "
+                + " | ".join(f"{r.offset_mirror:+.3f}" for r in records) + " |")
+    rows.append("| rms of the part less the sum of its sources alone, uV | "
+                + " | ".join(f"{1e6 * r.nonlinear:.1f}" for r in records) + " |")
     return rows
 
 
@@ -489,6 +523,11 @@ def sigma_table(records):
         counts = {r.sigmas.counts.get(bench) for r in records}
         count = "/".join(str(c) for c in sorted(counts))
         rows.append(f"| {bench} ({count}) | {name} | " + " | ".join(text(r.sigmas) for r in records) + " |")
+    for bench, name, text in lines:
+        if bench == "res_ratio":
+            continue
+        cells = [text(r.tester.sigmas) if r.tester else "not run" for r in records]
+        rows.append(f"| {bench}, 27 C, 1.8 V | {name} | " + " | ".join(cells) + " |")
     return rows
 
 
@@ -516,6 +555,7 @@ def main(argv=None):
                                     / corner / OUTPUT)
             records.append(run_corner(corner, low, high, sig))
             r = records[-1]
+            r.tester = run_corner(corner, low, high, read_sigmas(runs, corner, tester=True))
             print(f"{corner}: VREF(0) {r.mean0:.5f} V, sigma {pct(r.sigma0, r.mean0):.3f} %, "
                   f"{r.in_range} of {r.count} in range, worst residual {r.residual_worst:+.3f} %",
                   file=sys.stderr)
@@ -546,7 +586,7 @@ def main(argv=None):
         scale = fault_values["fault_patched"] / fault_values["fault_design"] - 1
         try:
             fault["model"] = fault_model(*tt.builds, scale)
-        except (RecordError, ModelError) as e:
+        except (RecordError, ModelError, trim.TrimError) as e:
             fault["model"] = f"the model fails: {e}"
 
     text = render(records, calls, fault, failures, runs)
@@ -578,7 +618,10 @@ def render(records, calls, fault, failures, runs):
         "each corner. The block runs are at the corner's own process, supply and temperature, "
         "while the model samples below are at the tester's 27 C and 1.8 V. amp_offset and mirror "
         "run schematic blocks, res_ratio and pnp8_dveb the extracted cr_res and cr_pnp8. "
-        "A sigma from 20 samples is itself uncertain by about 16 % one sigma.",
+        "A sigma from 20 samples is itself uncertain by about 16 % one sigma. The samples use "
+        "the same seeds at every corner, so the corners' sigmas are not independent estimates. "
+        "The rows marked 27 C, 1.8 V are the same block runs again at the tester's conditions "
+        "(--at temp=27, and vdd=1.8 where the bench has a supply).",
         "",
         *sigma_table(records),
         "",
@@ -597,7 +640,9 @@ def render(records, calls, fault, failures, runs):
         "### Untrimmed spread by source",
         "",
         "VREF at code 0 (27 C, 1.8 V, meter on) with one source drawn alone, on the same draws as "
-        "the full samples: one sigma at VREF and its share of the full variance.",
+        "the full samples: one sigma at VREF and its share of the full variance. The sources "
+        "add linearly (the last row), so shares that add to more than 100 % come from a chance "
+        "correlation of the offset's and the mirror's draws, which are independent by design.",
         "",
         *source_table(records),
         "",

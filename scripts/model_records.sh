@@ -35,6 +35,16 @@ for corner in $corners; do
   run "$corner/model_blocks" signoff/cacheref.toml model_blocks "$corner" "$out/$corner/model_blocks"
 done
 
+# The temperature-dependent sigmas again at the tester's 27 C and 1.8 V, beside the corners' own
+for corner in slow_cold fast_hot skew_fs_cold skew_sf_hot; do
+  run "$corner/amp_offset_tester" signoff/cacheref.toml amp_offset "$corner" "$out/$corner/amp_offset_tester" \
+    --samples $samples --at temp=27 --at vdd=1.8
+  run "$corner/mirror_tester" signoff/cacheref.toml mirror "$corner" "$out/$corner/mirror_tester" \
+    --samples $samples --at temp=27 --at vdd=1.8
+  run "$corner/pnp8_dveb_tester" signoff/cr_pnp8.toml pnp8_dveb "$corner" "$out/$corner/pnp8_dveb_tester" \
+    --samples $samples --at temp=27
+done
+
 # The planted model fault, on a copy of HEAD with the patch applied; the tree stays as it is
 run fault_design signoff/cacheref.toml mirror tt "$root/$out/fault/design"
 copy=$out/fault/tree
