@@ -93,8 +93,7 @@ that no locked corner holds are recorded, failures too, in doc/crossings.md (`ma
 
 The macro holds no logic (the trim pins are static levels), so it has no logic bench or digital
 flow. The datasheet, with the curves of PSRR, start-up and noise at the five corners and the
-trim table, is doc/datasheet.md. Open items (the model's planted fault, the model's part of the
-datasheet, the stretch noise miss) are listed in signoff/pending, which CI prints. Design
+trim table, is doc/datasheet.md. Open items (the model's planted fault, the stretch noise miss) are listed in signoff/pending, which CI prints. Design
 failures met so far are in doc/failures.md, and the review findings with the runs that cover
 them in doc/design_review.rst (run outputs of the review variants: doc/review_runs.md).
 
@@ -117,7 +116,8 @@ and the tests of the project's own code and measurements are
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs what is
 missing, runs `make test`, prints the open items and runs `signoff run` on every configuration
 in signoff/. Records too long for CI are make targets: `make crossings` (doc/crossings.md),
-`make review-runs` (doc/review_runs.md), `make plots` and `make layout-plots` (doc/*.png), and
+`make review-runs` (doc/review_runs.md), `make model-records` (doc/model_records.md: the
+model's 1,000 parts a corner from block mismatch sigmas, trimmed), `make plots` and `make layout-plots` (doc/*.png), and
 `make datasheet-runs` and `make datasheet-plots` (the curves of doc/datasheet.md). The datasheet
 benches have [[bench]] entries in signoff/cacheref.toml that no row reads, and `signoff run`
 leaves such benches out, so CI does not run them.

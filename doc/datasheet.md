@@ -198,10 +198,9 @@ The samples draw every device of the kit's mismatch model, so the spread holds t
 amplifier's offset, the mirror's ratio errors, the resistor ratios and the pnp array together:
 the kit's combined models give pnp_05v5_W3p40L3p40 IS and BF mismatch (0.13 and 0.45 times
 the sigmas of the W0p68 device), which the samples draw for each of the nine devices. The split of the spread by source, with the amplifier
-offset referred to VREF alone, comes from the model and is not given here. As a design
-estimate, not a run, an input offset of about 0.63 mV one sigma (doc/failures.md, "Relaxation
-cycle at the fs skew") through the loop's gain of about 5.8 gives about 3.7 mV one sigma at
-VREF, about half the variance of the 5.3 mV measured at tt.
+offset referred to VREF alone, is in the Model section below. It comes from the model: the
+offset gives 4.2-4.6 mV one sigma at VREF (0.75-0.81 %), 59-66 % of the variance, and the
+mirror's ratios most of the rest.
 
 ## Area
 
@@ -238,7 +237,59 @@ inverter each. There is therefore no logic bench and no digital flow.
 
 ## Model
 
-The model's figures are added with the model.
+The Python model (cacheref/model.py) solves the core's node equations at one temperature, supply
+and trim code. Every number in it comes from a run of one block alone, held at the core's own
+levels: the pnp array's emitter curves, the resistors, the trim switches, the mirror's branch
+currents against drain voltage and the amplifier's input offset. The model bench
+(`signoff sim signoff/cacheref.toml model --corner C`, one corner at a time) trims the
+macro, sweeps it from -20 to 85 C and compares it with the model at the macro's code. The model
+meets the macro within 0.0009-0.0012 mV at the five corners, picks the same code at each, and
+gives its tempco within 0.01 ppm/C (README, Model).
+
+The figures below are from the model, not from transistors. They come from `make model-records`
+on 9722dcb (doc/model_records.md). The sigma of each mismatch source was taken from 20 fixed-seed
+mismatch samples of its block run at each corner (amp_offset and mirror on the schematics, the
+resistor ratios and the pnp array's emitter drop on the extracted cr_res and cr_pnp8). The model
+then drew 1,000 parts a corner from those sigmas, at 27 C and 1.8 V with the tester's meter, and
+trimmed each with the product procedure.
+
+| figure (model, 1,000 parts a corner) | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot |
+|---|---|---|---|---|---|
+| untrimmed VREF at code 0, mean, V | 0.5629 | 0.5636 | 0.5621 | 0.5634 | 0.5617 |
+| untrimmed one sigma, mV | 5.50 | 5.80 | 5.30 | 5.87 | 5.23 |
+| untrimmed one sigma, % | 0.98 | 1.03 | 0.94 | 1.04 | 0.93 |
+| amplifier offset referred to VREF before trim, one sigma, mV (%) | 4.35 (0.77) | 4.46 (0.79) | 4.32 (0.77) | 4.55 (0.81) | 4.24 (0.75) |
+| parts that trim in range | 1000 of 1000 | 1000 of 1000 | 1000 of 1000 | 1000 of 1000 | 1000 of 1000 |
+| codes chosen | 6-19 | 5-19 | 7-19 | 5-19 | 7-19 |
+| residual after trim at 27 C and 1.8 V, worst, % | +0.275 | +0.280 | +0.273 | +0.285 | +0.275 |
+| residual after trim, one sigma, % | 0.146 | 0.144 | 0.146 | 0.143 | 0.144 |
+
+The amplifier's offset is 0.74-0.80 mV one sigma at its input, and the loop's gain from the offset
+to VREF is 5.73 at code 0, so the offset alone gives the row above. The split of the untrimmed
+spread by source, each source drawn alone on the same 1,000 draws at tt (the other corners are
+within a few points, doc/model_records.md):
+
+| source alone (model, tt) | one sigma at VREF, mV | share of the variance |
+|---|---|---|
+| amplifier offset | 4.35 | 63 % |
+| mirror, M2/M1 and M3/M1 together | 3.59 | 43 % |
+| R3/R2a | 0.37 | 0.5 % |
+| pnp array emitter drop | 0.37 | 0.4 % |
+| R2a/R1 | 0.33 | 0.4 % |
+| R2b/R2a | 0.28 | 0.3 % |
+
+The sources add linearly in the model. The shares add to 107 % because these 1,000 draws happen
+to correlate the offset's part with the mirror's by -0.07. The offset and the mirror make up
+nearly all of the spread, and the resistors and the pnp array together make up 1.5-2.5 %.
+
+The untrimmed sigma of the model agrees with the 20 transistor samples of Run S (0.92-0.96 %) to
+within the roughly 16 % uncertainty of a sigma from 20 samples. At slow_cold and skew_fs_cold the
+model gives 1.03-1.04 % because the block runs there are at -20 C, where the mirror's ratios
+spread more (0.59 % against 0.53 % at 27 C), while the parts are trimmed at 27 C. With the block
+sigmas taken again at 27 C and 1.8 V the model gives 0.97-0.99 % at every corner. The model's
+worst residual (0.273-0.285 %) is a little above Run S's 0.232-0.268 %, and its codes (5-19)
+are wider than Run S's (10-17), because 1,000 parts reach further into the tails than 20. The
+model's residual is at 1.8 V only, while Run S takes the worst of 1.62, 1.8 and 1.98 V.
 
 ## What was not run
 
@@ -249,5 +300,6 @@ The model's figures are added with the model.
 - The trim table was run at tt only, without mismatch.
 - Noise below 1 Hz (the 0.1-10 Hz band) and above 1 MHz, and PSRR above 1 MHz, were not run.
 - Load steps, supply steps in transient and trim-pin levels between the rails were not run.
-- The split of the untrimmed spread by source and the model's agreement with the transistors
-  wait for the model (signoff/pending).
+- The split of the untrimmed spread by source, the share in range over 1,000 parts and the
+  residual after trim come from the model only, at 27 C and 1.8 V, with the block sigmas from 20
+  mismatch samples a corner. No transistor run holds 1,000 parts.
