@@ -5,8 +5,7 @@ Findings D1 to D10 come from the review of the plan held before any circuit exis
 from the review of the first cut and of the plan for the drawn core and the model; the last
 four rows from a second reading of the plan and the specification. Each row gives the failing
 case, its severity, the fix that went in (or the reason for none) and the test or run that
-covers it, with what that run gave. Where the covering part is not built yet, the row says so
-and names its key in signoff/pending.
+covers it, with what that run gave. Every row's covering part is built.
 
 The runs named below:
 
@@ -22,6 +21,13 @@ The runs named below:
 - **Run F**: ``signoff sim signoff/cacheref.toml supply --corner skew_fs_cold --at vdd=1.62,1.8
   --at temp=-20,27`` on ff94ed8.
 - **Run X**: ``make crossings``, recorded with its commit in doc/crossings.md.
+- **Run T**: ``signoff run signoff/cacheref.toml`` on commit 48b3ed3, with the model bench,
+  its row model_agreement and the model's planted fault: SIGNOFF PASS (the stretch row
+  noise_1k missed, which gates nothing). No file of the circuit changed from ff94ed8, and every
+  row that Run S has gave the same figure in Run T.
+- **Run M**: ``make model-records`` on commit 9722dcb (doc/model_records.md): block mismatch
+  sigmas from 20 samples of each block bench a corner, then 1,000 model parts a corner, each
+  trimmed by the product procedure.
 
 .. list-table::
    :header-rows: 1
@@ -69,15 +75,20 @@ The runs named below:
      - M1-M3 two W 10 / L 10 devices in series each (moderate inversion, 200 um2), the pair
        four W 40 / L 8 a side (doc/failures.md, "Untrimmed spread of 4 %").
      - trim_in_range 1 in all 100 samples and trimmed_tempco 36.38 ppm/C worst, Run S;
-       untrimmed VREF at code 0 spreads 0.92-0.96 % one sigma a corner (Run S logs). The
-       model's split of the spread by source is not built (signoff/pending: model).
+       untrimmed VREF at code 0 spreads 0.92-0.96 % one sigma a corner (Run S logs). Run M
+       (model, tt): of the untrimmed variance the amplifier offset gives 63 % and the mirror's
+       M2/M1 and M3/M1 43 % (a chance correlation of -0.07 in those draws makes the shares add
+       to 107 %); the resistor ratios and the pnp array under 1 % each.
    * - D7. Channel-length modulation of M3 against M1/M2 (VSDs some 0.2 V apart over
        temperature) adds 1-2 mV of tempco that a model without it would miss.
      - serious
      - M1-M3 at L = 2 x 10 um for an Early voltage of 300-400 V (the kit's bins above L 12 um
        give 45 V: doc/failures.md). The model takes I3/I1 against VSD from a cr_mirror bench.
-     - Not built yet: model_agreement row (signoff/pending: cacheref:spec:model_agreement)
-       and the cr_mirror bench (signoff/pending: bench/mirror).
+     - model_agreement row, Run T: 0.00090-0.00117 mV worst over -20..85 C at the five
+       corners (limit 1 mV), with I3/I1 against VSD read from cr_mirror alone. At tt, I3/I1
+       runs from 1.00232 at -20 C to 0.99930 at 85 C in the model and in the macro alike, which
+       is 1.8 mV at VREF over the range; the fitted R2/R1 takes that slope up. The mirror
+       bench (benches/mirror.sp) gives m2_ratio, m3_ratio and m3_slope_pct_v alone.
    * - D8. Trimmed error up to 0.47 % from half a step and the switches' Ron, with the step
        estimated between two middle codes.
      - serious
@@ -92,8 +103,11 @@ The runs named below:
        mirror drift).
      - moderate
      - Budget 1 mV curvature and 3.5 mV slope; PTAT shares of offset kept small.
-     - trimmed_tempco row, Run S (36.38 ppm/C worst, limit 80). The model's breakdown by
-       source is not built (signoff/pending: model).
+     - trimmed_tempco row, Run S (36.38 ppm/C worst, limit 80). Model bench, Run T: the
+       model's tempco at the macro's code is within 0.01 ppm/C of the macro's at every corner
+       (17.55 against 17.54 ppm/C at tt); at tt the offset V_B - V_A falls from 0.227 mV at
+       -20 C to 0.201 mV at 85 C (about 0.16 mV at VREF, gain 6.1) and I3/I1 from 1.00232 to
+       0.99930 (1.8 mV at VREF), each printed against temperature in the model's log.
    * - D10. The noise budget left out M1/M2, R1 and the pnp, so the amplifier's share was
        overstated.
      - moderate
@@ -101,8 +115,10 @@ The runs named below:
      - noise_1k stretch row, Run S: 1.57-1.86 uV/rtHz at four corners, 2.31 at skew_sf_hot,
        over the 2 uV/rtHz stretch bar (gates nothing; signoff/pending: stretch/noise_1k). The
        breakdown there (the pnp's 1/f base current 1.75 uV/rtHz of 2.31), the reasons it is out
-       of reach and three attempts are in doc/noise_attempts.md. The model's noise estimate is
-       not built (signoff/pending: model).
+       of reach and three attempts are in doc/noise_attempts.md. Model bench, Run T: the
+       model's 1 kHz noise is within 0.02 uV/rtHz of the macro's .noise at every corner (1.82
+       against 1.80 at tt); the amplifier's share is 36-50 % of the noise power, the pnp array's
+       (Q1 and the eight Q2, mostly 1/f) 39-57 %.
    * - R1. At the fs skew the macro never settled: a 31 us relaxation cycle, VREF 0.21-1.02 V,
        the start-up re-firing each period, at 1.62 and 1.8 V from -20 to 27 C.
      - serious
@@ -126,30 +142,39 @@ The runs named below:
    * - R4. Model and macro trimmed each on their own differ by a whole 3 mV step near a code
        boundary.
      - serious
-     - The model is to be evaluated at the code that the macro's trim chose.
-     - Not built yet: model_agreement row (signoff/pending: cacheref:spec:model_agreement).
+     - The model bench evaluates the model at the code that the macro's trim chose, and prints
+       the model's own choice beside it.
+     - model_agreement row, Run T: 0.00090-0.00117 mV (limit 1 mV) at the five corners; the
+       macro chose codes 12, 12, 13, 12 and 13 (tt, slow_cold, fast_hot, skew_fs_cold,
+       skew_sf_hot), and the model's own trim chose the same at each.
    * - R5. VT ln 8 is not the emitter drop: base current and recombination differ between Q1
        at 0.42 uA and one Q2 at 53 nA, about 0.26 mV at 27 C.
      - serious
      - The cr_pnp8 row compares the drawn cell with nine separate kit devices at the core's
-       currents, not with VT ln 8; the model is to take dVEB and VEB1 from cr_pnp8 runs.
+       currents, not with VT ln 8; the model takes dVEB and VEB1 from runs of the extracted
+       cr_pnp8 at the emitter currents that the core settles to.
      - Run P: pnp8_dveb_match -1.2e-5 uV worst (limit +-20 uV), and the planted open strap
-       caught by LVS and by that row. The model part is not built (signoff/pending:
-       cacheref:spec:model_agreement, model).
+       caught by LVS and by that row. Model bench, Run T: dVEB 54.46 mV and VEB1 658.5 mV at
+       27 C, tt (VT ln 8 is 53.78 mV there), and model_agreement 0.00090-0.00117 mV.
    * - R6. A model-moving fault planted in cr_pnp8 or cr_res only breaks their LVS once they
        are drawn.
      - serious
      - The model's planted fault goes into a block that stays a schematic (cr_mirror); the
        layout fault is kept apart as a layout fault.
      - Layout fault: pnp8_strap_open in signoff/cr_pnp8.toml, caught by lvs and by
-       pnp8_dveb_match (Run P). The model's fault is not built (signoff/pending: fault/model).
+       pnp8_dveb_match (Run P). Model's fault: mirror_m3_short (tests/faults/mirror_m3_short.patch,
+       M3 of cr_mirror one L 10 device) in signoff/cacheref.toml, caught by vref_typical in Run
+       T (93.1 %, limit 0.4 %); in Run M the mirror bench of the patched copy gives m3_ratio
+       2.081 against 1.000, and the model's part lies out of the trim range (1.161 V at code 0).
    * - R7. A model spread from amplifier offset and resistor ratios alone gives about 0.6 %
        one sigma against 0.93 % on the transistors.
      - serious
-     - The model is to take the sigmas of offset, M2/M1, M3/M1 and the resistor ratios from
-       block runs over mismatch samples.
-     - Not built yet (signoff/pending: model). The transistor figure it must meet: 0.94 % one
-       sigma at tt, 0.92-0.96 % at the other corners (Run S, code 0, 20 samples a corner).
+     - The model takes the sigmas of offset, M2/M1, M3/M1, the resistor ratios and the pnp
+       array's emitter drop from block runs over 20 mismatch samples a corner.
+     - Run M: 1,000 model parts a corner give 0.93-1.04 % one sigma untrimmed (0.97-0.99 % with
+       the block sigmas taken at 27 C and 1.8 V), against 0.94 % at tt and 0.92-0.96 % at the
+       other corners on the transistors (Run S, code 0, 20 samples a corner); all 1,000 trim in
+       range at every corner, worst residual +0.273 to +0.285 % at 27 C and 1.8 V.
    * - The start-up bench took "final" as the last value of the transient, so a core stuck in
        the weak state at -20 C, or a tail cut off by the end of the run, reported a short
        settle time and passed.

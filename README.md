@@ -28,8 +28,11 @@ stage is cancelled by a replica capacitor from VDD, which holds PSRR above 56 dB
 
 ## Results
 
-Figures from `signoff run signoff/cacheref.toml` on commit ff94ed8 (SIGNOFF OPEN: every locked
-row met but model_agreement, whose model is not built). The drawn core, cr_pnp8 and cr_res, ran
+Figures from `signoff run signoff/cacheref.toml` on commit 48b3ed3 (SIGNOFF PASS: every locked
+row met at all five corners, both planted circuit faults caught; the stretch noise row is missed
+at one corner and gates nothing). The run on ff94ed8, before the model's bench and fault went in,
+gave the same figure on every row that it shares (no file of the circuit changed between the
+two). The drawn core, cr_pnp8 and cr_res, ran
 extracted from its layout (capacitance); cr_mirror, cr_amp, cr_trim, cr_startup and cr_filter
 ran from their schematics. signoff labels such a figure "on the schematic" because some blocks
 are schematics; the column "netlist" below says which. Trim rows use 20 fixed-seed mismatch
@@ -48,7 +51,7 @@ and C), fast_hot (ff, 1.98 V, 85 C, low R and C), skew_fs_cold (fs: slower NMOS,
 | start-up, 1 us / 10 us / 1 ms ramps, us | <= 200 | 40.4 | 64.5 | 25.3 | 52.3 | 191.6 | schematic and extracted core |
 | VREF at typical, trimmed, % | <= 0.4 | 0.169 | | | | | schematic and extracted core |
 | VREF at every corner, trimmed, % | <= 0.4 | 0.169 | 0.038 | 0.221 | 0.088 | 0.149 | schematic and extracted core |
-| model agreement, mV (`signoff sim`, see Model) | <= 1 | 0.0010 | 0.0010 | 0.0009 | 0.0009 | 0.0012 | extracted core |
+| model against transistors, trimmed VREF over -20..85 C, mV | <= 1 | 0.0010 | 0.0010 | 0.0009 | 0.0009 | 0.0012 | model and extracted core |
 | noise at 1 kHz (stretch), uV/rtHz | <= 2 | 1.80 | 1.77 | 1.86 | 1.57 | **2.31, missed** | extracted core |
 | trimmed tempco at typical (stretch), ppm/C | <= 30 | 17.5 | | | | | extracted core |
 | start-up with +-6 mV input error, codes 0 and 31 (own row), us | <= 200 | 112.3 | 69.3 | 40.4 | 63.3 | 196.2 | schematic and extracted core |
@@ -62,7 +65,7 @@ ends, and VREF enters its 1 % band some 10-16 us after the ramp ends. The stretc
 missed at skew_sf_hot (listed in signoff/pending; stretch rows gate nothing); doc/noise_attempts.md
 records why it is out of reach under the other limits, with three attempts.
 
-The drawn blocks, each signed off alone (SIGNOFF PASS, commit ff94ed8):
+The drawn blocks, each signed off alone (SIGNOFF PASS, commit 48b3ed3; the same on ff94ed8):
 
 | block | configuration | DRC, LVS | row on the block alone | area |
 |---|---|---|---|---|
@@ -70,8 +73,11 @@ The drawn blocks, each signed off alone (SIGNOFF PASS, commit ff94ed8):
 | cr_res, res_high_po array | signoff/cr_res.toml | clean (KLayout and Magic), match | resistor ratios against the unit counts: 1.1e-5 ppm worst (limit 100 ppm) | 14621 um2 |
 
 The planted layout fault (tests/faults/pnp8_strap_open.patch: one Q2 emitter strap left off in
-layout/cr_pnp8.tcl) is caught by LVS and by the cr_pnp8 row; the planted circuit fault of the
-macro (tests/faults/startup_pullup_gate.patch) by the supply-current row.
+layout/cr_pnp8.tcl) is caught by LVS and by the cr_pnp8 row. Of the macro's two planted circuit
+faults, tests/faults/startup_pullup_gate.patch is caught by the supply-current row (its bench
+finds no working state), and tests/faults/mirror_m3_short.patch (M3 of cr_mirror one L 10 device
+in place of the two-high stack, which doubles I3/I1 as the model reads it) by vref_typical
+(93.1 % against 0.4 %).
 
 ![Layout of cr_pnp8](doc/cr_pnp8_layout.png)
 ![Layout of cr_res](doc/cr_res_layout.png)
@@ -93,7 +99,8 @@ that no locked corner holds are recorded, failures too, in doc/crossings.md (`ma
 
 The macro holds no logic (the trim pins are static levels), so it has no logic bench or digital
 flow. The datasheet, with the curves of PSRR, start-up and noise at the five corners and the
-trim table, is doc/datasheet.md. Open items (the model's planted fault, the stretch noise miss) are listed in signoff/pending, which CI prints. Design
+trim table, is [doc/datasheet.md](doc/datasheet.md). The one open item, the stretch noise miss, is
+listed in signoff/pending, which CI prints. Design
 failures met so far are in doc/failures.md, and the review findings with the runs that cover
 them in doc/design_review.rst (run outputs of the review variants: doc/review_runs.md).
 
@@ -164,7 +171,9 @@ every number in it comes from a run of one block alone at the core's own levels
 The model bench (`signoff sim signoff/cacheref.toml model --corner C`) trims the macro with the
 product procedure at 27 C and 1.8 V, sweeps it at the corner's supply from -20 to 85 C, runs the
 blocks until the levels hold, and compares the model with the macro at the code that the macro
-chose. Run one corner at a time on this commit (extracted cr_pnp8 and cr_res):
+chose. The figures below are from the model bench's logs in the `signoff run` on 48b3ed3 above
+(extracted cr_pnp8 and cr_res; `signoff sim signoff/cacheref.toml model --corner C` gives the
+same one corner at a time):
 
 | figure | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot |
 |---|---|---|---|---|---|
@@ -181,10 +190,15 @@ The noise is taken where benches/noise.sp runs (code 16, the corner's temperatur
 The transfer of each source to VREF is the derivative of the solved VREF, so the loop is taken as
 ideal at 1 kHz, and M0 and stage 2, which move all branches together, are left out. The kit's
 W3p40 pnp carry 1/f noise six to ten times their shot noise at 1 kHz, and that is why the array
-makes up 40-57 % of the total.
+makes up 39-57 % of the total.
 
 At 27 C the bench also prints the first-order form, VREF = (R3/R2)(V_EB1 + (R2/R1) dV_EB)
 with the measured V_EB1 and dV_EB (0.5973 V at tt), beside the full solution (0.5990 V). The
 difference is mostly the offset (0.21 mV times 6.1) and M3's VSD (I3/I1 of 1.0009).
 The block benches `mirror` (m2_ratio, m3_ratio, m3_slope_pct_v) and `amp_offset` (vos_mv)
 run the same blocks on their own, one mismatch sample a run, for the model's sigmas.
+
+The model's records over 1,000 parts a corner (`make model-records`, doc/model_records.md) give
+an untrimmed spread of 0.93-1.04 % one sigma against 0.92-0.96 % on the 20 transistor samples,
+with the amplifier offset 59-66 % of the variance and the mirror 38-46 %; every part trims
+in range, and the worst residual at 27 C and 1.8 V is +0.273 to +0.285 %.

@@ -37,8 +37,10 @@ The figures come from two runs on the same circuit (no file under xschem/, spice
 changed between them):
 
 - **Run S**: `signoff run signoff/cacheref.toml` on commit ff94ed8 (SIGNOFF OPEN, only the
-  model row open). Five corners. The trim rows use 20 fixed-seed mismatch samples at each
-  corner, the other rows the nominal part at each corner.
+  model row open, as its model was not built then). Five corners. The trim rows use 20
+  fixed-seed mismatch samples at each corner, the other rows the nominal part at each corner.
+  `signoff run signoff/cacheref.toml` on commit 48b3ed3 (Run T, with the model; SIGNOFF PASS)
+  gave the same figure on every row of Run S, and the model's figures below are from Run T.
 - **Run D**: `make datasheet-runs` on commit df95d15, which calls
   `signoff sim signoff/cacheref.toml BENCH --corner C` once for each bench and corner
   (the calls are listed in build/datasheet/runs.md). These are nominal parts, without mismatch.
@@ -244,7 +246,9 @@ currents against drain voltage and the amplifier's input offset. The model bench
 (`signoff sim signoff/cacheref.toml model --corner C`, one corner at a time) trims the
 macro, sweeps it from -20 to 85 C and compares it with the model at the macro's code. The model
 meets the macro within 0.0009-0.0012 mV at the five corners, picks the same code at each, and
-gives its tempco within 0.01 ppm/C (README, Model).
+gives its tempco within 0.01 ppm/C (Run T, the model bench's logs; the table is in the README,
+section Model). Its noise at 1 kHz lies within 0.02 uV/rtHz of the macro's .noise at every
+corner.
 
 The figures below are from the model, not from transistors. They come from `make model-records`
 on 9722dcb (doc/model_records.md). The sigma of each mismatch source was taken from 20 fixed-seed
