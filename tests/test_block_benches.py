@@ -1,23 +1,19 @@
 """The arithmetic of benches/crossing.ctl and benches/mirror_measure.ctl on ideal parts."""
 
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+from decks import CASES, run_deck
+
 
 
 def run(folder, case, *changes):
-    deck = (CASES / case).read_text().replace("../../benches/", str(ROOT / "benches") + "/")
+    deck = (CASES / case).read_text()
     for old, new in changes:
         assert old in deck
         deck = deck.replace(old, new)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    text = done.stdout + done.stderr
+    text = run_deck(folder, deck)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
     return figures, text
 

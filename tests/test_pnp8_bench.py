@@ -2,24 +2,21 @@
 
 import math
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "pnp8_known.sp"
+from decks import CASES, run_deck
+
+CASE = CASES / "pnp8_known.sp"
 VT_MV = 1000 * 1.380649e-23 * 300.15 / 1.602176634e-19   # at 27 C
 
 
 def run(folder, *changes):
-    deck = CASE.read_text().replace("../../benches/pnp8_measure.ctl", str(ROOT / "benches" / "pnp8_measure.ctl"))
+    deck = CASE.read_text()
     for old, new in changes:
         assert old in deck
         deck = deck.replace(old, new)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    text = done.stdout + done.stderr
+    text = run_deck(folder, deck)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
     return figures, text
 

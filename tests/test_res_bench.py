@@ -1,19 +1,18 @@
 """The ratio arithmetic of benches/res_ratio_measure.ctl on ideal resistors."""
 
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "res_known.sp"
+from decks import CASES, run_deck
+
+CASE = CASES / "res_known.sp"
 NOMINAL = {"r1": 4.75, "r2a": 51, "r2b": 51, "r3": 23, "rs4": 2, "rs3": 1, "rs2": 0.5, "rs1": 0.25, "rs0": 0.125}
 FIGURES = ["r2_r1_err_ppm", "r2b_r2a_err_ppm", "r3_r2_err_ppm", "seg_err_ppm", "ratio_err_ppm"]
 
 
 def run(folder, change=None, drop=(), rename=None):
-    deck = CASE.read_text().replace("../../benches/res_ratio_measure.ctl", str(ROOT / "benches" / "res_ratio_measure.ctl"))
+    deck = CASE.read_text()
     values = dict(NOMINAL, **(change or {}))
     deck = deck.replace(".param " + " ".join(f"{k}={v}" for k, v in NOMINAL.items()),
                         ".param " + " ".join(f"{k}={v!r}" for k, v in values.items()))
@@ -22,10 +21,9 @@ def run(folder, change=None, drop=(), rename=None):
         deck = deck.replace(line, "")
     if rename:
         deck = deck.replace(f" {rename[0]} ", f" {rename[1]} ")
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+_ppm) = (\S+)", done.stdout)}
-    return found, done.stdout
+    text = run_deck(folder, deck)
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+_ppm) = (\S+)", text)}
+    return found, text
 
 
 def test_exact_counts_give_no_error(tmp_path):

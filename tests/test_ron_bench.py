@@ -1,25 +1,23 @@
 """The on-resistance arithmetic of benches/ron_measure.ctl on ideal resistors."""
 
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "ron_known.sp"
+from decks import CASES, run_deck
+
+CASE = CASES / "ron_known.sp"
 
 
 def run(folder, values=None, drop=None):
-    deck = CASE.read_text().replace("../../benches/ron_measure.ctl", str(ROOT / "benches" / "ron_measure.ctl"))
+    deck = CASE.read_text()
     if values:
         deck = deck.replace(".param r4=20 r3=35 r2=25 r1=30 r0=22", ".param " + " ".join(f"r{k}={v}" for k, v in values.items()))
     if drop:
         deck = deck.replace(drop, "")
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    found = re.search(r"(?m)^ron_max_ohm = (\S+)", done.stdout)
-    return (float(found[1]) if found else None), done.stdout
+    text = run_deck(folder, deck)
+    found = re.search(r"(?m)^ron_max_ohm = (\S+)", text)
+    return (float(found[1]) if found else None), text
 
 
 def test_worst_switch_in_the_middle(tmp_path):

@@ -1,22 +1,15 @@
 """The settling measurement of benches/startup_measure.ctl on waveforms with known answers."""
 
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+from decks import CASES, run_deck
+
 
 
 def run(case, folder):
-    deck = (CASES / case).read_text()
-    for name in ("working.ctl", "startup_measure.ctl"):
-        deck = deck.replace(f"../../benches/{name}", str(ROOT / "benches" / name))
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    text = done.stdout + done.stderr
+    text = run_deck(folder, (CASES / case).read_text(), timeout=120)
     found = re.findall(r"(?m)^settle_us = (\S+)", text)
     failed = re.search(r"(?m)^Circuit failed: no settled start-up", text) is not None
     return found, failed, text

@@ -1,21 +1,15 @@
 """The trim table's reading of one code (benches/trim_table_point.ctl) on known waveforms."""
 
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+from decks import CASES, run_deck
+
 
 
 def run(case, folder):
-    deck = (CASES / case).read_text()
-    deck = deck.replace("../../benches/trim_table_point.ctl", str(ROOT / "benches" / "trim_table_point.ctl"))
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    text = done.stdout + done.stderr
+    text = run_deck(folder, (CASES / case).read_text(), timeout=120)
     found = re.findall(r"(?m)^trim_point_uv = (\S+)", text)
     failed = re.search(r"(?m)^Circuit failed: code 7:", text) is not None
     return found, failed, text

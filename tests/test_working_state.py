@@ -1,21 +1,17 @@
 """The working-state check of benches/working.ctl on forced operating points."""
 
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "working_point.sp"
+from decks import CASES, run_deck
+
+CASE = CASES / "working_point.sp"
 
 
 def check(vref, vb, veb, folder):
     deck = CASE.read_text().replace(".param vref_v=0.6 vb_v=0.658 veb_v=0.604", f".param vref_v={vref} vb_v={vb} veb_v={veb}")
-    deck = deck.replace("../../benches/working.ctl", str(ROOT / "benches" / "working.ctl"))
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    text = done.stdout + done.stderr
+    text = run_deck(folder, deck)
     if re.search(r"(?m)^Circuit failed: not the working state", text):
         assert "after the check" not in text, "the run went on past a failed check"
         return False
@@ -48,8 +44,6 @@ def test_edges_pass(tmp_path):
 
 def test_missing_value_fails(tmp_path):
     deck = CASE.read_text().replace("let ws_r1 = v(b) - v(eb)\n", "")
-    deck = deck.replace("../../benches/working.ctl", str(ROOT / "benches" / "working.ctl"))
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert re.search(r"(?m)^Circuit failed: not the working state", done.stdout)
-    assert not re.search(r"(?m)^working state:", done.stdout)
+    text = run_deck(tmp_path, deck)
+    assert re.search(r"(?m)^Circuit failed: not the working state", text)
+    assert not re.search(r"(?m)^working state:", text)
