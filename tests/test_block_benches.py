@@ -4,18 +4,7 @@ import re
 
 import pytest
 
-from decks import CASES, run_deck
-
-
-
-def run(folder, case, *changes):
-    deck = (CASES / case).read_text()
-    for old, new in changes:
-        assert old in deck
-        deck = deck.replace(old, new)
-    text = run_deck(folder, deck)
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
-    return figures, text
+from decks import run_case as run
 
 
 def test_crossing_known_answer(tmp_path):

@@ -5,20 +5,13 @@ import re
 
 import pytest
 
-from decks import CASES, run_deck
+from decks import run_case
 
-CASE = CASES / "pnp8_known.sp"
 VT_MV = 1000 * 1.380649e-23 * 300.15 / 1.602176634e-19   # at 27 C
 
 
 def run(folder, *changes):
-    deck = CASE.read_text()
-    for old, new in changes:
-        assert old in deck
-        deck = deck.replace(old, new)
-    text = run_deck(folder, deck)
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
-    return figures, text
+    return run_case(folder, "pnp8_known.sp", *changes)
 
 
 def test_ratio_eight_against_four(tmp_path):
