@@ -41,5 +41,12 @@ let ss_tstop = v(tend_node)
 tran 0.1u $&ss_tstop
 let ss_vref = v(vref)
 .include supply_step_measure.ctl
+
+* time (s), VDD and VREF (V) for the datasheet's curve
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+let ss_vdd = v(vdd)
+wrdata supply_step_curve.txt ss_vdd ss_vref
 .endc
 .end
