@@ -23,15 +23,16 @@ noise v(vref) vsup lin 1 1k 1k 1
 setplot noise1
 let vn_1k_uv = 1e6*onoise_spectrum
 
-* The poly resistors must be noisy: read the thermal share of one Rz unit
-let rz_noise_ok = 0
-let rz_noise_nv = 1e9*onoise_r.xdut.xcore.xamp.xrz1.x0.rbody_thermal
-let rz_noise_ok = rz_noise_nv gt 0
-if rz_noise_ok eq 1
+* The poly resistors must be noisy: read the thermal share of one unit of the drawn cr_res
+* (x0 of its extraction; cr_amp holds no resistor since Rz went)
+let res_noise_ok = 0
+let res_noise_nv = 1e9*onoise_r.xdut.xcore.xres.x0.x0.rbody_thermal
+let res_noise_ok = res_noise_nv gt 0
+if res_noise_ok eq 1
   print vn_1k_uv
-  print rz_noise_nv
+  print res_noise_nv
 else
-  echo "Error: the res_high_po unit xamp.xrz1 shows no thermal noise"
+  echo "Error: the res_high_po unit xres.x0 shows no thermal noise"
 end
 .endc
 .end

@@ -11,11 +11,12 @@ C {iopin.sym} -200 -210 0 0 {name=p4 lab=GAMP}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=VSS}
 T {Error amplifier: lvt PMOS pair into an NMOS mirror, stage 2 (N3) sinks the
-diode M0 of the mirror, so GAMP follows VDD. Miller Cc (CC1, CC2) with Rz from X to GAMP.
-GAMP moving with VDD would push jw Cc vdd into X. The replica CCR = Cc/2 drives its own
-diode NR, mirrored 1:2 onto X by NX1, NX2, which pulls the same current back out.
-PB and PC1, PC2 bias NR and return its DC and GAMP signal into X.
-The replica stays out of the loop's path, so the mirror pole at Y is not slowed.} -200 -480 0 0 0.2 0.2 {}
+diode M0 of the mirror, so GAMP follows VDD. Miller Cc (CC1) from GAMP to S, the source of
+the common-gate PK, whose drain feeds X (indirect compensation through a current buffer).
+S and PK's gate K are both referred to VDD, so a supply step moves GAMP and S together and
+Cc carries nothing; a signal on GAMP against VDD reaches X through Cc and PK. No replica.
+PC1, PC2 (GAMP) feed S; NX1, NX2 take the same current back out of X, mirrored from NR,
+which PB (GAMP) feeds, so no systematic offset is added. PD and ND0-ND2 bias K.} -200 -480 0 0 0.2 0.2 {}
 T {Input pair: 4 + 4 x W40/L8, interleaved in layout (ABBA).
 W/L 20 a side at about 0.22 uA: VSG 0.55 V at ss, -20 C leaves M4 0.32 V;
 1280 um2 a side for about 0.43 mV of offset (1 sigma)} -40 -140 0 0 0.2 0.2 {}
@@ -203,7 +204,7 @@ T {N1, N2: load mirror, lvt W6/L20, 120 um2: about 0.63 mV
 of offset (1 sigma; lvt matches worse than the regular
 flavour, and a larger load cost 2 deg at fast_hot)} -40 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=N3
-W=12
+W=24
 L=20
 nf=1
 mult=1
@@ -220,65 +221,17 @@ C {lab_pin.sym} 420 170 0 1 {name=ln3d lab=GAMP}
 C {lab_pin.sym} 380 200 0 0 {name=ln3g lab=X}
 C {lab_pin.sym} 420 200 0 1 {name=ln3b lab=VSS}
 C {lab_pin.sym} 420 230 0 1 {name=ln3s lab=VSS}
-T {N3: stage 2, twice N1 for twice the current
-(M0's, equal to M4's tail), so X sits at Y's level and adds
+T {N3: stage 2, W24, four times N1 for four times the current
+(M0's, now twice M4's tail), so X sits at Y's level and adds
 no systematic offset; gm about 10 uS.
 All three NMOS are lvt because X can rise no higher
 than TAIL. A regular N3 needs 0.66 V on X at fs, -20 C,
 which the pair gives only while A and B stay above
 0.37 V: after the start-up kick the loop lost N3,
 and the core relaxed with a 31 us period.} 360 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 200 0 0 {name=RZ1
-L=53.5
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 600 170 0 1 {name=lrz1p lab=X}
-C {lab_pin.sym} 600 230 0 1 {name=lrz1m lab=Z1}
-C {lab_pin.sym} 580 200 0 0 {name=lrz1b lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 680 200 0 0 {name=RZ2
-L=53.5
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 680 170 0 1 {name=lrz2p lab=Z1}
-C {lab_pin.sym} 680 230 0 1 {name=lrz2m lab=Z2}
-C {lab_pin.sym} 660 200 0 0 {name=lrz2b lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 760 200 0 0 {name=RZ3
-L=53.5
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 760 170 0 1 {name=lrz3p lab=Z2}
-C {lab_pin.sym} 760 230 0 1 {name=lrz3m lab=Z3}
-C {lab_pin.sym} 740 200 0 0 {name=lrz3b lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 840 200 0 0 {name=RZ4
-L=53.5
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 840 170 0 1 {name=lrz4p lab=Z3}
-C {lab_pin.sym} 840 230 0 1 {name=lrz4m lab=Z4}
-C {lab_pin.sym} 820 200 0 0 {name=lrz4b lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 920 200 0 0 {name=RZ5
-L=53.5
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 920 170 0 1 {name=lrz5p lab=Z4}
-C {lab_pin.sym} 920 230 0 1 {name=lrz5m lab=Z}
-C {lab_pin.sym} 900 200 0 0 {name=lrz5b lab=VSS}
-T {Rz: 5 units of the core's 26.7 k, 134 k,
-a little above 1/gm of N3, so the Miller
-zero moves into the left half plane} 580 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 200 0 0 {name=CC1 model=cap_mim_m3_1 W=45.2 L=45.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 170 0 1 {name=lcc1a lab=Z}
+C {lab_pin.sym} 1040 170 0 1 {name=lcc1a lab=S}
 C {lab_pin.sym} 1040 230 0 1 {name=lcc1b lab=GAMP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 200 0 0 {name=CC2 model=cap_mim_m3_1 W=45.2 L=45.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1120 170 0 1 {name=lcc2a lab=Z}
-C {lab_pin.sym} 1120 230 0 1 {name=lcc2b lab=GAMP}
-T {Cc: two 4.1 pF units, UGB 55-58 kHz;
-units equal to CCR so the 2:1 holds} 1000 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=PBa
 W=1.0
 L=20
@@ -316,10 +269,10 @@ C {lab_pin.sym} -20 520 0 0 {name=lpbbg lab=GAMP}
 C {lab_pin.sym} 20 520 0 1 {name=lpbbb lab=VDD}
 C {lab_pin.sym} 20 550 0 1 {name=lpbbd lab=R}
 T {PB: 2 x W1/L20 on GAMP, 79 nA into NR at tt;
-PC1 and PC2 are the same unit and return twice
-that into X, with the same GAMP signal. At half the
-width the replica lagged Cc, and the end of a 1 ms
-supply ramp dipped VREF by 1.35 % (ss, 1.98 V, 85 C)} -40 570 0 0 0.2 0.2 {}
+PC1 and PC2 are the same unit and feed twice
+that into S, PK's source: PK's bias, 158 nA,
+gm about 3.5 uS, so the buffer passes Cc's
+current up to about 135 kHz, above the UGB} -40 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 160 400 0 0 {name=PC1a
 W=1.0
 L=20
@@ -355,7 +308,7 @@ spiceprefix=X
 C {lab_pin.sym} 180 490 0 1 {name=lpc1bs lab=PC1M}
 C {lab_pin.sym} 140 520 0 0 {name=lpc1bg lab=GAMP}
 C {lab_pin.sym} 180 520 0 1 {name=lpc1bb lab=VDD}
-C {lab_pin.sym} 180 550 0 1 {name=lpc1bd lab=X}
+C {lab_pin.sym} 180 550 0 1 {name=lpc1bd lab=S}
 C {sky130_fd_pr/pfet_01v8.sym} 320 400 0 0 {name=PC2a
 W=1.0
 L=20
@@ -391,8 +344,8 @@ spiceprefix=X
 C {lab_pin.sym} 340 490 0 1 {name=lpc2bs lab=PC2M}
 C {lab_pin.sym} 300 520 0 0 {name=lpc2bg lab=GAMP}
 C {lab_pin.sym} 340 520 0 1 {name=lpc2bb lab=VDD}
-C {lab_pin.sym} 340 550 0 1 {name=lpc2bd lab=X}
-C {sky130_fd_pr/nfet_01v8.sym} 560 460 0 0 {name=NR
+C {lab_pin.sym} 340 550 0 1 {name=lpc2bd lab=S}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 460 0 0 {name=NR
 W=4
 L=20
 nf=1
@@ -403,14 +356,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 580 430 0 1 {name=lnrd lab=R}
 C {lab_pin.sym} 540 460 0 0 {name=lnrg lab=R}
 C {lab_pin.sym} 580 460 0 1 {name=lnrb lab=VSS}
 C {lab_pin.sym} 580 490 0 1 {name=lnrs lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 460 0 0 {name=NX1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 460 0 0 {name=NX1
 W=4
 L=20
 nf=1
@@ -421,14 +374,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 740 430 0 1 {name=lnx1d lab=X}
 C {lab_pin.sym} 700 460 0 0 {name=lnx1g lab=R}
 C {lab_pin.sym} 740 460 0 1 {name=lnx1b lab=VSS}
 C {lab_pin.sym} 740 490 0 1 {name=lnx1s lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 460 0 0 {name=NX2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 460 0 0 {name=NX2
 W=4
 L=20
 nf=1
@@ -439,17 +392,128 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 900 430 0 1 {name=lnx2d lab=X}
 C {lab_pin.sym} 860 460 0 0 {name=lnx2g lab=R}
 C {lab_pin.sym} 900 460 0 1 {name=lnx2b lab=VSS}
 C {lab_pin.sym} 900 490 0 1 {name=lnx2s lab=VSS}
-T {NR, NX1, NX2: W4/L20 units at 79 nA; gm 1.6 uS
-puts the replica's pole near 50 kHz, so the
-cancellation holds to a few per cent up to 1 kHz} 520 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 460 0 0 {name=CCR model=cap_mim_m3_1 W=45.2 L=45.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 430 0 1 {name=lccra lab=VDD}
-C {lab_pin.sym} 1040 490 0 1 {name=lccrb lab=R}
-T {CCR: one unit, Cc/2, from VDD into NR} 1000 510 0 0 0.2 0.2 {}
+T {NR, NX1, NX2: lvt W4/L20 units at 79 nA, at N3's current
+density, so R sits at X's level: the sink matches PB's
+current at the same drain voltage and adds no offset.
+They take PK's 158 nA back out of X.} 520 510 0 0 0.2 0.2 {}
+T {Cc: one 4.1 pF unit from GAMP to S. Cc and the pair's tail
+(M4) are both halved from 8.2 pF and 0.48 uA, keeping gm1/Cc:
+UGB 44-67 kHz, and a smaller Cc needs less current in PK.
+No Rz: the buffer carries no feedforward current, so there is
+no right-half-plane zero; with Rz 134 k the gain margin fell
+from 11.8 to 8.1 dB at tt} 1000 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 460 0 0 {name=PK
+W=80
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 430 0 1 {name=lpks lab=S}
+C {lab_pin.sym} 1280 460 0 0 {name=lpkg lab=K}
+C {lab_pin.sym} 1320 460 0 1 {name=lpkb lab=VDD}
+C {lab_pin.sym} 1320 490 0 1 {name=lpkd lab=X}
+T {PK: common gate, lvt W80/L2 at 158 nA, in weak
+inversion for the most gm per current; L2, not L1,
+halves its drain-induced shift, which moves S against
+VDD (S 2.1 % off a slow supply step at slow_cold with
+W40/L1, 1.2 % with W80/L2). lvt, so
+that S sits 0.3-0.5 V under VDD and leaves PC1, PC2
+in saturation at 1.62 V} 1260 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 260 0 0 {name=PD
+W=1
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 230 0 1 {name=lpds lab=VDD}
+C {lab_pin.sym} 1280 260 0 0 {name=lpdg lab=K}
+C {lab_pin.sym} 1320 260 0 1 {name=lpdb lab=VDD}
+C {lab_pin.sym} 1320 290 0 1 {name=lpdd lab=K}
+T {PD: PK's gate bias, a diode from VDD at about 5 nA;
+regular and W1/L20, so that its VSG exceeds PK's
+by 0.37-0.5 V, PC1 and PC2's headroom. At power-up K
+sits near VDD and ND pulls it down at about 13 mV/us:
+a soft start of the buffer. A faster K (more current,
+a smaller PK, or a clamp to GAMP) let the loop fall
+into a relaxation cycle after the start-up's kick} 1260 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 400 0 0 {name=ND0
+W=1
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 370 0 1 {name=lnd0d lab=K}
+C {lab_pin.sym} 1540 400 0 0 {name=lnd0g lab=R}
+C {lab_pin.sym} 1580 400 0 1 {name=lnd0b lab=VSS}
+C {lab_pin.sym} 1580 430 0 1 {name=lnd0s lab=KD1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 520 0 0 {name=ND1
+W=1
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 490 0 1 {name=lnd1d lab=KD1}
+C {lab_pin.sym} 1540 520 0 0 {name=lnd1g lab=R}
+C {lab_pin.sym} 1580 520 0 1 {name=lnd1b lab=VSS}
+C {lab_pin.sym} 1580 550 0 1 {name=lnd1s lab=KD2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 640 0 0 {name=ND2
+W=1
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 610 0 1 {name=lnd2d lab=KD2}
+C {lab_pin.sym} 1540 640 0 0 {name=lnd2g lab=R}
+C {lab_pin.sym} 1580 640 0 1 {name=lnd2b lab=VSS}
+C {lab_pin.sym} 1580 670 0 1 {name=lnd2s lab=VSS}
+T {ND0-ND2: three W1/L20 in series on NR's gate sink PD's
+current, about 1/14 of NR's. The stack's output resistance
+holds that current, and so K, as VDD moves (a single
+device left K 1 % off VDD's step, and S with it)} 1520 690 0 0 0.2 0.2 {}

@@ -150,7 +150,7 @@ C {lab_pin.sym} 620 150 0 1 {name=l3bd lab=VREF}
 T {M3a/M3b: 0.9 uA into R3;
 sits at VDD - VREF, the stack's
 Early voltage keeps I3/I1 flat} 560 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M4a
 W=1.8
 L=10
 nf=1
@@ -164,10 +164,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -30 0 1 {name=l4s lab=VDD}
-C {lab_pin.sym} 780 0 0 0 {name=l4g lab=GMIR}
-C {lab_pin.sym} 820 0 0 1 {name=l4b lab=VDD}
-C {lab_pin.sym} 820 30 0 1 {name=l4d lab=TAIL}
-T {M4: amplifier tail, about 0.4 uA; single L = 10
-keeps 0.1 V above its Vdsat at ss, 1.62 V, -20 C;
-W 1.8 as M0, for the same supply current} 760 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -30 0 1 {name=l4as lab=VDD}
+C {lab_pin.sym} 780 0 0 0 {name=l4ag lab=GMIR}
+C {lab_pin.sym} 820 0 0 1 {name=l4ab lab=VDD}
+C {lab_pin.sym} 820 30 0 1 {name=l4ad lab=M4M}
+C {sky130_fd_pr/pfet_01v8.sym} 800 120 0 0 {name=M4b
+W=1.8
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 90 0 1 {name=l4bs lab=M4M}
+C {lab_pin.sym} 780 120 0 0 {name=l4bg lab=GMIR}
+C {lab_pin.sym} 820 120 0 1 {name=l4bb lab=VDD}
+C {lab_pin.sym} 820 150 0 1 {name=l4bd lab=TAIL}
+T {M4a/M4b: amplifier tail, about 0.23 uA, half of M0's:
+two of M0's W1.8/L10 in series (L 20 as one), so the
+ratio holds with M0 on the L 10 bin. Half the tail
+with half of Cc keeps gm1/Cc and frees the current
+that the common-gate PK of cr_amp needs} 760 170 0 0 0.2 0.2 {}

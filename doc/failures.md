@@ -207,3 +207,25 @@ loop. A servo that held the gate through a behavioural source failed to converge
 samples and hung one run. The deck now holds the gate with a source at the level where M1
 carries the core's current, and takes the offset where stage 2 sinks exactly M0's current, as
 the model bench does at each corner's own levels.
+
+## VREF dips 12 % on a 100 mV supply step (Miller capacitor on a ground-referred node)
+
+A 100 mV supply step with 1 us edges (benches/supply_step.sp) dipped VREF by 12.3 % at tt and
+14.3 % at slow_cold. On the falling edge the mirror gate G fell 58 mV of the 100, so VSG of
+M1-M3 dropped 42 mV and I3 went from 0.95 to 0.58 uA. The cause: Cc (8.2 pF) tied G to X, a
+ground-referred node, and during a 1 us edge it needed 0.5-0.8 uA, more than M0's 0.48 uA; the
+replica cancelled Cc's current into X, not G's lag. Fix (lever branch lever-ahuja, a first
+cut): indirect compensation through a current buffer. Cc (now one 4.1 pF unit) runs from G to
+S, the source of a common-gate lvt PMOS PK (W80/L2) whose drain feeds X and whose gate K sits
+on a PMOS diode from VDD (PD). PC1, PC2 feed S from VDD on G's voltage, so S and G both move
+with VDD and Cc carries nothing on a step. The replica capacitor went; its mirror (PB, NR,
+NX1, NX2, now lvt so that R sits at X's level) takes PK's 158 nA back out of X. Rz went (no
+right-half-plane zero through a buffer; with it the gain margin fell to 8 dB). M4 became two
+W1.8/L10 in series, half the tail with half of Cc, and N3 went to W24 to keep X at Y's level.
+Measured (signoff sim, schematic blocks): step 0.39-0.43 % at the five corners, phase margin
+70.8-78.2 deg, PSRR 52.5-56.3 dB, supply 3.83 uA at tt and 4.58 uA at ss, low R and C, -20 C.
+Open: the fast-ramp start-up got slower (104-171 us against 25-65), because K starts near VDD
+and PD's 5 nA pulls it down at about 13 mV/us; faster K variants fell into a relaxation
+cycle after the start-up's kick (the class-A buffer cuts off when G falls fast). The amplifier's
+offset grew from 0.76 to 1.72 mV (one sigma, 20 samples at tt) and the output noise at 1 kHz
+from 1.80 to 2.25 uV/rtHz at tt: half the pair's gm against the same sink and source currents.
