@@ -55,6 +55,7 @@ for corner in $corners; do
   run noise_curve "$corner" noise_curve.txt
   run startup_curve "$corner" startup_curve.txt --at tramp=1u,10u,1m --at temp=-20,85
   run supply "$corner" ""
+  run supply_step "$corner" supply_step_curve.txt
 done
 run trim_table tt trim_table.txt
 
