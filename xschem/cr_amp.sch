@@ -455,10 +455,8 @@ C {lab_pin.sym} 1320 290 0 1 {name=lpdd lab=K}
 T {PD: PK's gate bias, a diode from VDD at about 5 nA;
 regular and W1/L20, so that its VSG exceeds PK's
 by 0.37-0.5 V, PC1 and PC2's headroom. At power-up K
-sits near VDD and ND pulls it down at about 13 mV/us:
-a soft start of the buffer. A faster K (more current,
-a smaller PK, or a clamp to GAMP) let the loop fall
-into a relaxation cycle after the start-up's kick} 1260 300 0 0 0.2 0.2 {}
+sits near VDD and ND alone pulls it down at about
+13 mV/us (110 us to its level): PKU does it faster} 1260 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 400 0 0 {name=ND0
 W=1
 L=20
@@ -517,3 +515,53 @@ T {ND0-ND2: three W1/L20 in series on NR's gate sink PD's
 current, about 1/14 of NR's. The stack's output resistance
 holds that current, and so K, as VDD moves (a single
 device left K 1 % off VDD's step, and S with it)} 1520 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 260 0 0 {name=PKU
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 230 0 1 {name=lpkud lab=K}
+C {lab_pin.sym} 1780 260 0 0 {name=lpkug lab=TAIL}
+C {lab_pin.sym} 1820 260 0 1 {name=lpkub lab=VDD}
+C {lab_pin.sym} 1820 290 0 1 {name=lpkus lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 460 0 0 {name=PXS
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 430 0 1 {name=lpxsd lab=VDD}
+C {lab_pin.sym} 1780 460 0 0 {name=lpxsg lab=S}
+C {lab_pin.sym} 1820 460 0 1 {name=lpxsb lab=VDD}
+C {lab_pin.sym} 1820 490 0 1 {name=lpxss lab=X}
+T {PKU: K's start-up pull, regular W1/L4 from K to VSS on TAIL.
+While the core is dead TAIL sits near VSS and PKU drags K from
+VDD to about 1.1 V within the ramp, not in 110 us; in the working
+state K lies 0.2-0.5 V under TAIL and PKU is off (no shift of
+VREF at any corner). lvt leaked at fs, 85 C, 1.98 V} 1760 310 0 0 0.2 0.2 {}
+T {PXS: hvt W2/L1 from VDD into X, gate on S. When the start-up's
+kick drags GAMP and, through Cc, S far under their levels, PK
+cuts off; PXS then feeds X in its place, so X holds N3 on and the
+core does not sag into the weak state and relax. Off in the working
+state (VSG = VDD - S, 0.3-0.6 V); hvt, as regular leaked 8 mV into
+VREF at fs, 85 C. It still adds 3.2 mV to VREF at fs, 85 C and
+1.2 mV at ff, 85 C (0.2 mV at tt): an open item for the tempco.
+Weaker (W1/L8, W1/L20) relaxed at tt; its source on K or behind
+a PC unit relaxed too} 1760 510 0 0 0.2 0.2 {}

@@ -229,3 +229,23 @@ and PD's 5 nA pulls it down at about 13 mV/us; faster K variants fell into a rel
 cycle after the start-up's kick (the class-A buffer cuts off when G falls fast). The amplifier's
 offset grew from 0.76 to 1.72 mV (one sigma, 20 samples at tt) and the output noise at 1 kHz
 from 1.80 to 2.25 uV/rtHz at tt: half the pair's gm against the same sink and source currents.
+
+## Fast-ramp start-up at 104-171 us after the indirect compensation
+
+With Cc on S, the 1 us and 10 us ramps settled in 104-171 us (limit 200; goal 100), the 1 ms
+ramps at once. Two causes, seen at tt, -20 C, 1.8 V, 10 us. K starts at VDD and only ND's
+5 nA pulls PK's gate down (110 us to its level), so PK is off, and NX1, NX2 sink 158 nA from X
+that nothing replaces: X falls, N3 lets GAMP go and the core collapses after each start-up
+kick (four kicks). And the kick itself: Cc holds S - GAMP near its dead-state value (about
+-0.1 V against +0.8 V working), so when the start-up drags GAMP down, S falls with it, PK cuts
+off again, and the core overshoots and sags into the weak state where A = B (the relaxation
+that the faster K variants fell into). Fix, a first cut in cr_amp: PKU (regular W1/L4, K to
+VSS on TAIL) pulls K down while the core is dead, and PXS (hvt W2/L1, VDD to X on S) feeds X
+in PK's place while S is far under its level. Start-up 42.7-86.0 us on the fast ramps at the
+five corners, the 1 ms ramps unchanged at 0; step, margin, PSRR and supply as before.
+Open: PXS leaks into X in the working state where the PMOS are fast and hot (VDD - S reaches
+0.61 V at fs, 85 C): VREF +3.2 mV at fs, 85 C, +1.2 mV at ff, 85 C, +0.15 mV at tt, 85 C.
+Tried and dropped: PXS regular (+8 mV at fs, 85 C, with an lvt PKU), weaker PXS (W1/L8,
+W1/L20) or one fed through a PC unit (relaxed at tt), PXS from K instead of VDD (no leak, but
+118 us at slow_cold, 85 C and stuck in the weak state at tt, -20 C, 1.98 V), an lvt PKU
+(pulls K in the working state at fs, 85 C, 1.98 V).
