@@ -229,3 +229,18 @@ and PD's 5 nA pulls it down at about 13 mV/us; faster K variants fell into a rel
 cycle after the start-up's kick (the class-A buffer cuts off when G falls fast). The amplifier's
 offset grew from 0.76 to 1.72 mV (one sigma, 20 samples at tt) and the output noise at 1 kHz
 from 1.80 to 2.25 uV/rtHz at tt: half the pair's gm against the same sink and source currents.
+
+## Amplifier offset 1.72 mV after the current buffer (its source and sink mismatch)
+
+With the buffer of the entry above, the amplifier's input offset (amp_offset, 20 samples at tt)
+rose from 0.76 to 1.72 mV one sigma, about 10 mV at VREF through its gain of 6 against a trim
+range of -8.6 to +6.7 %. A 1 mV gate step on each device in turn, mismatch off, gave each one's
+share (its step's shift times the kit's threshold sigma, which is the kit's only mismatch term):
+the sink NR, NX1, NX2 (lvt W4/L20, 79 nA each, weak inversion) 1.04 mV, the load N1/N2 0.71, the
+source PB, PC1, PC2 0.48 and the pair 0.43. The sink and source mismatch reaches the input as
+a current over the pair's gm, so it scales with their current. Larger stacks at the same current
+cost phase margin (NR, NX1, NX2 as three W12/L20 each: 38 deg at fast_hot): R's pole makes the
+mirror lag PC's path into X. Fix: half the buffer current (PK at 77 nA), which raised the phase
+margin, and spent the margin on area: PB, PC1, PC2 four W1/L20 in series, NR, NX1, NX2 four lvt
+W6.5/L20 in series (R stays at 0.450 V, so ND and K keep their bias), N1/N2 W8 with N3 W32.
+Offset 0.84 mV one sigma (20 samples), phase margin 69.9-79.8 deg.
