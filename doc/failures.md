@@ -230,7 +230,6 @@ cycle after the start-up's kick (the class-A buffer cuts off when G falls fast).
 offset grew from 0.76 to 1.72 mV (one sigma, 20 samples at tt) and the output noise at 1 kHz
 from 1.80 to 2.25 uV/rtHz at tt: half the pair's gm against the same sink and source currents.
 
-<<<<<<< HEAD
 ## Fast-ramp start-up at 104-171 us after the indirect compensation
 
 With Cc on S, the 1 us and 10 us ramps settled in 104-171 us (limit 200; goal 100), the 1 ms
@@ -250,7 +249,7 @@ Tried and dropped: PXS regular (+8 mV at fs, 85 C, with an lvt PKU), weaker PXS 
 W1/L20) or one fed through a PC unit (relaxed at tt), PXS from K instead of VDD (no leak, but
 118 us at slow_cold, 85 C and stuck in the weak state at tt, -20 C, 1.98 V), an lvt PKU
 (pulls K in the working state at fs, 85 C, 1.98 V).
-=======
+
 ## Amplifier offset 1.72 mV after the current buffer (its source and sink mismatch)
 
 With the buffer of the entry above, the amplifier's input offset (amp_offset, 20 samples at tt)
@@ -265,4 +264,3 @@ mirror lag PC's path into X. Fix: half the buffer current (PK at 77 nA), which r
 margin, and spent the margin on area: PB, PC1, PC2 four W1/L20 in series, NR, NX1, NX2 four lvt
 W6.5/L20 in series (R stays at 0.450 V, so ND and K keep their bias), N1/N2 W8 with N3 W32.
 Offset 0.84 mV one sigma (20 samples), phase margin 69.9-79.8 deg.
->>>>>>> fix-offset
