@@ -9,12 +9,12 @@ cd "$(dirname "$0")/.."
 config=crossings/cacheref_crossings.toml
 out=doc/crossings.md
 runs=build/signoff/crossings
-short="supply loop psrr noise ron"
+short="supply loop psrr noise ron supply_step"
 jobs=3
 
 # the figure that each bench's row reads
 declare -A figure=([supply]=idd_ua [loop]=pm_deg [psrr]=psrr_min_db [noise]=vn_1k_uv
-  [ron]=ron_max_ohm [startup]=settle_us)
+  [ron]=ron_max_ohm [startup]=settle_us [supply_step]=step_pct)
 
 # label | corner | --at settings, space between them | benches | heading
 points=(
