@@ -2,10 +2,12 @@ Design review of cacheref
 =========================
 
 Findings D1 to D10 come from the review of the plan held before any circuit existed; R1 to R7
-from the review of the first cut and of the plan for the drawn core and the model; the last
-four rows from a second reading of the plan and the specification. Each row gives the failing
+from the review of the first cut and of the plan for the drawn core and the model; the four
+rows after R7 from a second reading of the plan and the specification; S1 to S6 from the review
+of the specification as built and of the plan for the stages after it. Each row gives the failing
 case, its severity, the fix that went in (or the reason for none) and the test or run that
-covers it, with what that run gave. Every row's covering part is built.
+covers it, with what that run gave. Every row's covering part is built, except those of S2 to
+S5, which belong to later stages and are listed in signoff/pending.
 
 The runs named below:
 
@@ -25,6 +27,11 @@ The runs named below:
   its row model_agreement and the model's planted fault: SIGNOFF PASS (the stretch row
   noise_1k missed, which gates nothing). No file of the circuit changed from ff94ed8, and every
   row that Run S has gave the same figure in Run T.
+- **Run U**: ``signoff run signoff/cacheref.toml`` on commit d01877b, after the supply-step
+  repair (S1): the same five corners and samples as Run S, with the own rows supply_step and
+  startup_margin and the planted fault compensation_on_x.
+- **Run W**: ``make review-runs`` on commit {W_commit} (doc/review_runs.md): the design and a
+  copy with the Miller capacitor's far plate back on X.
 - **Run M**: ``make model-records`` on commit 9722dcb (doc/model_records.md): block mismatch
   sigmas from 20 samples of each block bench a corner, then 1,000 model parts a corner, each
   trimmed by the product procedure.
@@ -42,9 +49,12 @@ The runs named below:
      - serious
      - Replica Cc/2 from VDD into its own 53 nA diode, mirrored 1:2 onto X, so it pulls the
        same current out of X and the loop never sees it (the plan's replica into the load
-       mirror cost 24 degrees of margin: doc/failures.md). Miller compensation kept.
+       mirror cost 24 degrees of margin: doc/failures.md). Miller compensation kept. Since S1
+       the Miller capacitor's far plate sits on S, a VDD-referred node, so no supply current
+       reaches X and the replica is gone.
      - psrr row at every corner, Run S: 52.45 dB (skew_sf_hot) to 56.05 dB. Run V at tt:
-       54.67 dB with the replica, 23.17 dB with it left out.
+       54.67 dB with the replica, 23.17 dB with it left out. With the buffer, Run U:
+       {U_psrr}; Run W at tt: {W_psrr}.
    * - D2. Trimmed tempco near 180-194 ppm/C: R2/R1 = 9.5 does not cancel the slope of the
        kit's W3p40 pnp, and trim scales R3 only.
      - serious
@@ -67,8 +77,11 @@ The runs named below:
        condition alone fails, a missing value fails, a working point passes.
    * - D5. The Miller right-half-plane zero at 2-5 times the UGB costs 12-27 degrees.
      - serious
-     - Rz (res_high_po) in series with Cc from the first cut.
+     - Rz (res_high_po) in series with Cc from the first cut. Since S1 the capacitor drives
+       X through a current buffer, which carries no feedforward current, so there is no
+       right-half-plane zero and Rz is gone.
      - phase_margin row, Run S. Run V at slow_cold: 66.05 degrees with Rz, 42.81 without.
+       With the buffer, Run U: {U_pm}; Run W at slow_cold: {W_pm}.
    * - D6. The M1/M2 ratio error acts as an input offset times about 5.8 and tilts the slope
        after trim.
      - serious
@@ -208,3 +221,57 @@ The runs named below:
        checks.
      - trimmed_accuracy row (cacheref/trimbench.py, meter in the trim deck), Run S: 0.268 %
        worst.
+   * - S1. A 100 mV supply step with 1 us edges dipped VREF by 11.9-14.3 % at every corner:
+       the Miller capacitor tied the mirror gate to the ground-referred X, and M0 could not
+       drag the gate along within the edge. The same coupling dipped VREF by 1 % after a 1 ms
+       ramp ended, which set the start-up rows' worst figures (197.6 us of 200).
+     - serious
+     - The capacitor's far plate moved to S, the source of a common-gate PMOS whose gate sits
+       on a VDD-referred diode (indirect Miller compensation through a current buffer); Cc and
+       the pair's tail halved, replica and Rz removed. The fast-ramp start-up got slower
+       (about 170 us worst) and the amplifier's offset rose to 1.72 mV one sigma; three
+       attempts to win start-up back and the levers that lost are in doc/failures.md.
+     - Own row supply_step (at most 2 %, goal 1 %) at every corner, Run U: {U_step}. Own row
+       startup_margin (100 us) missed, Run U: {U_margin} (signoff/pending); the
+       specification's start-up rows, Run U: {U_startup}. Planted fault compensation_on_x
+       (the far plate back on X) caught by supply_step in Run U; Run W at tt: {W_step}.
+   * - S2. A curvature branch added to the unchanged cells takes the linear part of
+       (eta - 1) VT ln(T/T0) too and tilts VREF by about 280 ppm/C; a small Q3 bias moves
+       VREF out of the trim range.
+     - serious
+     - R2/R1 and R3/R2 to be refitted with the branch in place, Q3's current and R4 from the
+       model's VEB curves (revision B). Not built yet.
+     - To be covered by trimmed_tempco and tempco_typical on the revision B core and by the
+       model's printed fit; listed in signoff/pending (review/S2-S3).
+   * - S3. Q3 outside the pnp array or its bias outside the mirror's centroid puts about
+       50 mV times the ratio error of PTAT on VREF, and R4 raises the error gain from 6.1 to
+       about 10.
+     - serious
+     - Q3 in cr_pnp8's array and its bias in cr_mirror's centroid; spread and trim range
+       re-budgeted with the higher gain (revision B). Not built yet. The buffer's offset (S1)
+       already widened the trim codes of the 20 samples to 2-18 at two corners, so the range
+       has less room for the higher gain than the review assumed.
+     - To be covered by the trim rows over 20 samples at five corners and the model's
+       1,000-part record; listed in signoff/pending (review/S2-S3).
+   * - S4. A second top level cannot be built on cacheref_core, a macro drawn as one cell has
+       no place to open the loop, and metal-3 straps would cross the MIM plates.
+     - serious
+     - One macro (no second top level); the core cell to be drawn with GAMP and GMIR apart
+       and a thin top joining them; straps kept off MIM. Not built yet.
+     - To be covered by phase_margin on the extracted core cell and DRC; listed in
+       signoff/pending (review/S4-S5).
+   * - S5. Rows on drawn blocks alone that compare DC ratios cannot fail with
+       capacitance-only extraction, and the supply-step row had no direction.
+     - moderate
+     - The supply step goes down and back and up and back wherever 1.62-1.98 V allows, and is
+       judged against VREF just before the first edge (benches/supply_step.sp). Rows that a
+       layout can fail and the centroid test come with the drawn blocks. Not built yet.
+     - The step's direction: tests/test_supply_step_bench.py (known dips and peaks in both
+       orders, the window, missing inputs) and the supply_step row in Run U. The rest is
+       listed in signoff/pending (review/S4-S5).
+   * - S6. CI time: a second top level, new analog configurations and whole-macro extraction
+       would take CI past its 30 minutes.
+     - moderate
+     - No second top level; CI minutes measured on a clean clone at each landing and stated in
+       the README.
+     - {CI_minutes}

@@ -1,7 +1,7 @@
 # cacheref
 
 cacheref is a 0.600 V current-mode bandgap reference (the Banba topology) for SKY130, built as a
-hard macro on the 1.8 V devices of sky130A. It draws about 4.2 uA from a 1.62-1.98 V supply,
+hard macro on the 1.8 V devices of sky130A. It draws about 3.8 uA from a 1.62-1.98 V supply,
 works from -20 to 85 C into a 2 pF load, and is trimmed once at 27 C with a 5-bit code on static
 pins. It feeds the retention regulator of SRAM caches that stay on while the cores sleep, so it
 has no enable and must start by itself from any supply ramp.
@@ -16,15 +16,19 @@ has no enable and must start by itself from any supply ramp.
       │    │          │ │ Q2 x8    │   └── cr_filter (10 pF)
       │    └──────────┘ └──────────┘                            cr_pnp8: 1:8 pnp array
   cr_amp: lvt PMOS pair (INP = B, INN = A) -> X -> NMOS stage 2 sinks M0 (GAMP = G)
-          Miller Cc + Rz from X to G; replica Cc/2 from VDD into a 1:2 mirror onto X
+          Miller Cc from G to S, the source of a common-gate PMOS PK into X; PK's gate K
+          sits on a diode from VDD, so S and G both follow VDD
   cr_startup: while VREF is low, pulls G down and B down; lets go above about 0.4 V
 ```
 
 The mirror forces equal currents into A, B and VREF, and the amplifier holds A = B, so
 VREF = (R3/R2) (VEB1 + (R2/R1) VT ln 8). All resistors are units of one res_high_po strip, so VREF
 depends on ratios only. The mirror gate is referred to VDD (the amplifier's second stage sinks a
-diode-connected master), and the injection of the Miller capacitor into the ground-referred first
-stage is cancelled by a replica capacitor from VDD, which holds PSRR above 56 dB up to 1 kHz.
+diode-connected master). The Miller capacitor runs from the gate to S, the low-impedance source of
+a common-gate PMOS that feeds the first stage's output X (compensation through a current buffer).
+S and the gate both follow VDD, so a supply step moves no charge through the capacitor: a 100 mV
+step with 1 us edges moves VREF by under 0.5 %, where the first cut, with the capacitor on X,
+dipped 12-14 %.
 
 ## Results
 

@@ -210,20 +210,22 @@ mirror's ratios most of the rest.
 |---|---|---|
 | cr_pnp8, 1:8 pnp array | 1054 | drawn; `signoff run signoff/cr_pnp8.toml` on ff94ed8, cr_pnp8.area_um2 |
 | cr_res, resistor array with trim segments | 14621 | drawn; `signoff run signoff/cr_res.toml` on ff94ed8, cr_res.area_um2 |
-| cr_mirror, cr_amp, cr_trim, cr_startup, cr_filter | about 24400 | estimate, not drawn |
-| macro | about 40100 (0.040 mm2) | sum, without top-level wiring and pin placement |
+| cr_mirror, cr_amp, cr_trim, cr_startup, cr_filter | about 20200 | estimate, not drawn |
+| macro | about 35900 (0.036 mm2) | sum, without top-level wiring and pin placement |
 
 The estimate sums the device areas in the schematics' netlists (build/netlist/*.spice on
-df95d15) and allows for what a layout adds around them:
+d01877b) and allows for what a layout adds around them:
 
 | devices | drawn area, um2 | factor | estimate, um2 |
 |---|---|---|---|
-| MIM capacitors (Cc and Cc' in cr_amp 6129, the 10 pF of cr_filter 5000) | 11129 | 1.2, for the border and spacing | 13355 |
-| MOS gates, W x L (cr_amp 3400, cr_mirror 636, cr_startup 143, cr_trim 28) | 4207 | 2.5, for diffusions, contacts, wells and spacing | 10518 |
-| res_high_po bodies of Rz (five units, 0.69 um x 53.5 um) | 185 | 3, for heads and spacing | 554 |
+| MIM capacitors (Cc in cr_amp 2043, the 10 pF of cr_filter 5000) | 7043 | 1.2, for the border and spacing | 8452 |
+| MOS gates, W x L (cr_amp 3880, cr_mirror 654, cr_startup 143, cr_trim 28) | 4705 | 2.5, for diffusions, contacts, wells and spacing | 11762 |
+
+The first cut's estimate (df95d15) was about 0.040 mm2: the replica capacitor and half of Cc
+(4086 um2 of MIM) and Rz went with the buffered compensation.
 
 The MIM capacitors lie between metal 3 and metal 4, so a layout could place them over the
-transistors and save up to about 10500 um2. The estimate does not assume it.
+transistors and save up to about 8500 um2. The estimate does not assume it.
 
 ![Layout of cr_pnp8: 3 x 3 common-centroid pnp array with a dummy ring](cr_pnp8_layout.png)
 

@@ -208,59 +208,89 @@ samples and hung one run. The deck now holds the gate with a source at the level
 carries the core's current, and takes the offset where stage 2 sinks exactly M0's current, as
 the model bench does at each corner's own levels.
 
-## VREF dips 12 % on a 100 mV supply step (Miller capacitor on a ground-referred node)
+## VREF dipped 12 % on a 100 mV supply step
 
-A 100 mV supply step with 1 us edges (benches/supply_step.sp) dipped VREF by 12.3 % at tt and
-14.3 % at slow_cold. On the falling edge the mirror gate G fell 58 mV of the 100, so VSG of
-M1-M3 dropped 42 mV and I3 went from 0.95 to 0.58 uA. The cause: Cc (8.2 pF) tied G to X, a
-ground-referred node, and during a 1 us edge it needed 0.5-0.8 uA, more than M0's 0.48 uA; the
-replica cancelled Cc's current into X, not G's lag. Fix (lever branch lever-ahuja, a first
-cut): indirect compensation through a current buffer. Cc (now one 4.1 pF unit) runs from G to
-S, the source of a common-gate lvt PMOS PK (W80/L2) whose drain feeds X and whose gate K sits
-on a PMOS diode from VDD (PD). PC1, PC2 feed S from VDD on G's voltage, so S and G both move
-with VDD and Cc carries nothing on a step. The replica capacitor went; its mirror (PB, NR,
-NX1, NX2, now lvt so that R sits at X's level) takes PK's 158 nA back out of X. Rz went (no
-right-half-plane zero through a buffer; with it the gain margin fell to 8 dB). M4 became two
-W1.8/L10 in series, half the tail with half of Cc, and N3 went to W24 to keep X at Y's level.
-Measured (signoff sim, schematic blocks): step 0.39-0.43 % at the five corners, phase margin
-70.8-78.2 deg, PSRR 52.5-56.3 dB, supply 3.83 uA at tt and 4.58 uA at ss, low R and C, -20 C.
-Open: the fast-ramp start-up got slower (104-171 us against 25-65), because K starts near VDD
-and PD's 5 nA pulls it down at about 13 mV/us; faster K variants fell into a relaxation
-cycle after the start-up's kick (the class-A buffer cuts off when G falls fast). The amplifier's
-offset grew from 0.76 to 1.72 mV (one sigma, 20 samples at tt) and the output noise at 1 kHz
-from 1.80 to 2.25 uV/rtHz at tt: half the pair's gm against the same sink and source currents.
+A supply that steps 100 mV with 1 us edges (benches/supply_step.sp, trim code 16, 2 pF) dipped
+VREF by 12.3 % at tt and by 11.9-14.3 % at the other corners; the rise back overshot by about
+9 %. On the falling edge at tt the mirror gate G fell only 58 mV of the 100, so VSG of M1-M3
+dropped 42 mV and I3 went from 0.95 to 0.58 uA. VREF fell from 0.611 V to 0.540 V within 6 us
+and came back some 50 us later. Cause: the Miller capacitor (8.2 pF) tied G to X, a
+ground-referred node. To move G with VDD in 1 us it needed about 0.5-0.8 uA, more than M0's
+0.48 uA, and it dragged X, and with it stage 2, along with G. The replica capacitor cancelled
+Cc's current into X, not G's lag. The same coupling dipped VREF by 1 % after the end of a 1 ms
+ramp, which set the start-up rows' worst figures (197.6 us of 200).
 
-## Fast-ramp start-up at 104-171 us after the indirect compensation
+Fix: Cc's far plate moved from X to S, the source of a common-gate lvt PMOS (PK) whose drain
+feeds X and whose gate K sits on a PMOS diode from VDD. PC1 and PC2, on G, feed S. S and G
+both follow VDD, so Cc carries nothing on a step, and a signal on G against VDD still reaches
+X through Cc and PK, so the compensation is still Miller's, through a current buffer. The
+replica capacitor and Rz went (there is no right-half-plane zero through a buffer). The buffer
+passes Cc's current only below about gm_K/(2 pi Cc), so Cc and the pair's tail were halved
+together (4.1 pF, M4 two W1.8/L10 in series), which keeps the UGB and lets PK run at 158 nA.
+The step is now 0.39-0.43 % at the five corners (Run U in the README).
 
-With Cc on S, the 1 us and 10 us ramps settled in 104-171 us (limit 200; goal 100), the 1 ms
-ramps at once. Two causes, seen at tt, -20 C, 1.8 V, 10 us. K starts at VDD and only ND's
-5 nA pulls PK's gate down (110 us to its level), so PK is off, and NX1, NX2 sink 158 nA from X
-that nothing replaces: X falls, N3 lets GAMP go and the core collapses after each start-up
-kick (four kicks). And the kick itself: Cc holds S - GAMP near its dead-state value (about
--0.1 V against +0.8 V working), so when the start-up drags GAMP down, S falls with it, PK cuts
-off again, and the core overshoots and sags into the weak state where A = B (the relaxation
-that the faster K variants fell into). Fix, a first cut in cr_amp: PKU (regular W1/L4, K to
-VSS on TAIL) pulls K down while the core is dead, and PXS (hvt W2/L1, VDD to X on S) feeds X
-in PK's place while S is far under its level. Start-up 42.7-86.0 us on the fast ramps at the
-five corners, the 1 ms ramps unchanged at 0; step, margin, PSRR and supply as before.
-Open: PXS leaks into X in the working state where the PMOS are fast and hot (VDD - S reaches
-0.61 V at fs, 85 C): VREF +3.2 mV at fs, 85 C, +1.2 mV at ff, 85 C, +0.15 mV at tt, 85 C.
-Tried and dropped: PXS regular (+8 mV at fs, 85 C, with an lvt PKU), weaker PXS (W1/L8,
-W1/L20) or one fed through a PC unit (relaxed at tt), PXS from K instead of VDD (no leak, but
-118 us at slow_cold, 85 C and stuck in the weak state at tt, -20 C, 1.98 V), an lvt PKU
-(pulls K in the working state at fs, 85 C, 1.98 V).
+## Supply-step levers that lost
 
-## Amplifier offset 1.72 mV after the current buffer (its source and sink mismatch)
+Two other ways were tried on the supply-step bench before the buffer was chosen, each on a
+copy of the design at 7733698 through `signoff sim`.
 
-With the buffer of the entry above, the amplifier's input offset (amp_offset, 20 samples at tt)
-rose from 0.76 to 1.72 mV one sigma, about 10 mV at VREF through its gain of 6 against a trim
-range of -8.6 to +6.7 %. A 1 mV gate step on each device in turn, mismatch off, gave each one's
-share (its step's shift times the kit's threshold sigma, which is the kit's only mismatch term):
-the sink NR, NX1, NX2 (lvt W4/L20, 79 nA each, weak inversion) 1.04 mV, the load N1/N2 0.71, the
-source PB, PC1, PC2 0.48 and the pair 0.43. The sink and source mismatch reaches the input as
-a current over the pair's gm, so it scales with their current. Larger stacks at the same current
-cost phase margin (NR, NX1, NX2 as three W12/L20 each: 38 deg at fast_hot): R's pole makes the
-mirror lag PC's path into X. Fix: half the buffer current (PK at 77 nA), which raised the phase
-margin, and spent the margin on area: PB, PC1, PC2 four W1/L20 in series, NR, NX1, NX2 four lvt
-W6.5/L20 in series (R stays at 0.450 V, so ND and K keep their bias), N1/N2 W8 with N3 W32.
-Offset 0.84 mV one sigma (20 samples), phase margin 69.9-79.8 deg.
+- A smaller Cc with the pair's current cut in proportion (Cc 2 x 1.0 pF, tail 0.14 uA, M0 W3.4
+  with N3 W54, replica and Rz scaled) left the step at 6.7-7.4 %. G's lag goes as
+  Cc dV/dt / (gm0 + gm3 Cc/(Cc + C_X)), and gm3/gm0 stays near 3, so each halving of Cc buys
+  less. An eighth of Cc with a fourfold replica reached 4.1 % at 4.59 uA. With the tail at a
+  quarter and the replica's bias kept, the replica's path from G into X outweighed the pair
+  and the loop turned positive at DC. The noise at 1 kHz rose to 2.74 uV/rtHz at tt.
+- Degenerating M1-M3 (14 res_high_po units each, 0.34 V, own n-wells, M0 and M4 W0.63 and
+  undegenerated) left 3.65 % at tt and 2.87 % at slow_cold. The resistor can take only the
+  overdrive that M1 gives up, since VSG(M0) - Vt(M1) bounds I R + I/gm, so the cut is about
+  three times. The mirror's transconductance fell with it (UGB 17-29 kHz), the gate sat
+  0.10 V above VSS at slow_cold, where M4 left saturation and PSRR fell to 39.9 dB, and the
+  supply reached 5.24 uA at ss with low R and C, -20 C. Halving Cc as well gave 2.48 % at tt.
+
+## Start-up of the buffered compensation
+
+With the buffer, the 1 ms ramps settle before VDD reaches 1.62 V (their end no longer dips
+VREF), but the 1 us and 10 us ramps take up to about 170 us at slow_cold (25-65 us before).
+The specification's 200 us holds at every corner; the own row startup_margin (100 us) does
+not, and stays open in signoff/pending. At power-up K sits at VDD, and ND's 5 nA pulls PK's
+gate (W80/L2) down at about 13 mV/us, so the buffer only comes on after about 110 us. Until
+then the loop has no working compensation, and the start-up fires several times before the
+core catches. A faster K alone makes it worse: the start-up's kick drags G down, Cc drags S
+down with it, PK cuts off, and S must climb back about 1 V on PC's current (4.1 pF at 158 nA,
+some 26 us). Meanwhile NX1 and NX2 keep sinking PK's current from X, so X falls, N3 lets G
+go and the core relaxes. Three attempts, each run through `signoff sim`:
+
+1. A start-up pull on K (PKU, regular W1/L4 from K to VSS on TAIL) and a feed into X while S is
+   far down (PXS, hvt W2/L1 from VDD to X, gate on S), commit a807362: the fast ramps settled in
+   43-86 us at every corner. But PXS conducts in the working state where the PMOS are fast and
+   hot (VDD - S is 0.61 V at fs, 85 C) and its current into X is an input offset that grows
+   with temperature: VREF +3.2 mV at fs, 85 C. The trim bench at skew_fs_cold over 20 samples
+   gave a trimmed tempco of 85.0 ppm/C (sample 13), over the specification's 80, and 44.7 ppm/C
+   on the nominal part (15.5 without PXS).
+2. The same with half the buffer current and longer source and sink stacks, which cut the
+   amplifier's offset to 0.84 mV (commit 9012b3d): S sits further from VDD, PXS's current at
+   fs, 85 C rose to 6.2 mV at VREF, and S's slower climb on 77 nA put start-up at 143 us at
+   slow_cold. Without PKU and PXS, that cut did not settle in two runs each at tt and
+   slow_cold and took up to 257 us where it did.
+3. PXS behind a regular diode from VDD (two thresholds before it conducts), or an NMOS clamp from
+   VDD to S on K, or PXS's gate on a source follower of S: VREF no longer moved at fs, 85 C
+   (within 25 uV), but the 1 us and 10 us ramps at -20 C, 1.98 V did not settle at any corner
+   tried (VREF swinging between 0.3 and 0.8 V in the run examined at tt), and slow_cold took
+   112-118 us where they settled.
+
+The figure stands at about 170 us on the design, within the specification's 200, with the 100 us
+row open. The buffer needs a feed into X or S during the start-up's kick that is off in the
+working state at every corner, which the three attempts did not find.
+
+## Amplifier offset of the buffered compensation
+
+The buffer's source (PC1, PC2) and sink (NX1, NX2 from NR, PB) carry 158 nA each, and their
+mismatch current divided by the pair's gm (halved with the tail) is an input offset. The
+amplifier's offset rose from 0.76 to 1.72 mV one sigma (20 samples at tt); a 1 mV gate step on
+each device group in turn, scaled by the kit's threshold sigma, put 1.04 mV of it in the sink,
+0.71 mV in the load N1/N2, 0.48 mV in the source and 0.43 mV in the pair. Half the buffer current
+with longer stacks cut it to 0.84 mV, but that cut did not start up (attempt 2 above), and
+larger stacks at the full current cost phase margin (38 deg at fast_hot with NR, NX1, NX2 as
+three W12/L20 each; 55 deg at tt with four W13/L20 each and PB, PC at twice the width). The
+design keeps the 1.72 mV: the trim codes of the 20 samples now spread from 2 to 18 (nominal 13)
+at skew_fs_cold and slow_cold, all in range, where they spread from 10 to 17 before.
