@@ -41,14 +41,14 @@ SOURCE_NAMES = {
     "pnp": "pnp array emitter drop",
 }
 
-# The last full sign-off on ff94ed8 (`signoff run signoff/cacheref.toml`, trim bench logs):
+# The last full sign-off on d01877b (`signoff run signoff/cacheref.toml`, trim bench logs):
 # 20 transistor samples a corner, extracted core
-TRANSISTOR_SIGMA_PCT = {"tt": 0.94, "slow_cold": 0.96, "fast_hot": 0.92, "skew_fs_cold": 0.95,
-                        "skew_sf_hot": 0.94}
-TRANSISTOR_WORST_PCT = {"tt": 0.268, "slow_cold": 0.258, "fast_hot": 0.249, "skew_fs_cold": 0.262,
-                        "skew_sf_hot": 0.232}
-TRANSISTOR_CODES = {"tt": "10-17", "slow_cold": "10-17", "fast_hot": "11-17",
-                    "skew_fs_cold": "10-17", "skew_sf_hot": "10-17"}
+TRANSISTOR_SIGMA_PCT = {"tt": 1.94, "slow_cold": 1.95, "fast_hot": 1.92, "skew_fs_cold": 1.97,
+                        "skew_sf_hot": 1.92}
+TRANSISTOR_WORST_PCT = {"tt": 0.289, "slow_cold": 0.270, "fast_hot": 0.274, "skew_fs_cold": 0.236,
+                        "skew_sf_hot": 0.278}
+TRANSISTOR_CODES = {"tt": "3-18", "slow_cold": "2-18", "fast_hot": "3-18",
+                    "skew_fs_cold": "2-18", "skew_sf_hot": "3-19"}
 
 
 class RecordError(ValueError):

@@ -285,7 +285,7 @@ def plot_supply_step(curves, out, source, commit):
     top.set_ylabel("VDD (V)")
     bottom.set_ylabel("VREF change (%), code 16")
     bottom.set_xlabel("time (us)")
-    top.set_title(_title("VREF through 100 mV supply steps with 1 us edges", source, commit),
+    top.set_title(_title("VREF through 100 mV supply steps\n(1 us edges)", source, commit),
                   fontsize=8)
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
