@@ -632,7 +632,7 @@ def render(records, calls, fault, failures, runs):
         f"at codes {CODE_LOW} and {CODE_HIGH}, solves VREF at the codes that the product trim "
         "(cacheref/trim.py) asks for, and keeps the code that it picks. The residual is VREF at "
         "that code with the meter off, at 27 C and 1.8 V only. The transistor figures are the 20 "
-        "samples a corner of `signoff run signoff/cacheref.toml` on ff94ed8 (extracted core), "
+        "samples a corner of `signoff run signoff/cacheref.toml` on d01877b (extracted core), "
         "whose trimmed error is the worst of 1.62, 1.8 and 1.98 V.",
         "",
         *corner_table(records),

@@ -30,7 +30,7 @@ The runs named below:
 - **Run U**: ``signoff run signoff/cacheref.toml`` on commit d01877b, after the supply-step
   repair (S1): the same five corners and samples as Run S, with the own rows supply_step and
   startup_margin and the planted fault compensation_on_x.
-- **Run W**: ``make review-runs`` on commit {W_commit} (doc/review_runs.md): the design and a
+- **Run W**: ``make review-runs`` on commit f7c50bc (doc/review_runs.md): the design and a
   copy with the Miller capacitor's far plate back on X.
 - **Run M**: ``make model-records`` on commit 9722dcb (doc/model_records.md): block mismatch
   sigmas from 20 samples of each block bench a corner, then 1,000 model parts a corner, each
@@ -54,7 +54,7 @@ The runs named below:
        reaches X and the replica is gone.
      - psrr row at every corner, Run S: 52.45 dB (skew_sf_hot) to 56.05 dB. Run V at tt:
        54.67 dB with the replica, 23.17 dB with it left out. With the buffer, Run U:
-       {U_psrr}; Run W at tt: {W_psrr}.
+       52.49 dB (slow_cold) to 56.35 dB; Run W at tt: 55.06 dB with the buffer, 23.03 dB with the far plate back on X.
    * - D2. Trimmed tempco near 180-194 ppm/C: R2/R1 = 9.5 does not cancel the slope of the
        kit's W3p40 pnp, and trim scales R3 only.
      - serious
@@ -81,7 +81,7 @@ The runs named below:
        X through a current buffer, which carries no feedforward current, so there is no
        right-half-plane zero and Rz is gone.
      - phase_margin row, Run S. Run V at slow_cold: 66.05 degrees with Rz, 42.81 without.
-       With the buffer, Run U: {U_pm}; Run W at slow_cold: {W_pm}.
+       With the buffer, Run U: 70.81 degrees (fast_hot) to 78.23 (slow_cold); Run W at slow_cold: 78.23 degrees with the buffer, 54.65 with the plate back on X and no Rz.
    * - D6. The M1/M2 ratio error acts as an input offset times about 5.8 and tilts the slope
        after trim.
      - serious
@@ -231,10 +231,10 @@ The runs named below:
        the pair's tail halved, replica and Rz removed. The fast-ramp start-up got slower
        (about 170 us worst) and the amplifier's offset rose to 1.72 mV one sigma; three
        attempts to win start-up back and the levers that lost are in doc/failures.md.
-     - Own row supply_step (at most 2 %, goal 1 %) at every corner, Run U: {U_step}. Own row
-       startup_margin (100 us) missed, Run U: {U_margin} (signoff/pending); the
-       specification's start-up rows, Run U: {U_startup}. Planted fault compensation_on_x
-       (the far plate back on X) caught by supply_step in Run U; Run W at tt: {W_step}.
+     - Own row supply_step (at most 2 %, goal 1 %) at every corner, Run U: 0.390 % (skew_sf_hot) to 0.433 % (skew_fs_cold). Own row
+       startup_margin (100 us) missed, Run U: 170.7 us worst (slow_cold, -20 C, 1.62 V, 1 us ramp) (signoff/pending); the
+       specification's start-up rows, Run U: startup 170.7 us, startup_offset 177.6 us and startup_supply_ends 170.7 us worst, all within 200 us. Planted fault compensation_on_x
+       (the far plate back on X) caught by supply_step in Run U; Run W at tt: 0.40 % with the buffer, 21.01 % with the plate back on X.
    * - S2. A curvature branch added to the unchanged cells takes the linear part of
        (eta - 1) VT ln(T/T0) too and tilts VREF by about 280 ppm/C; a small Q3 bias moves
        VREF out of the trim range.

@@ -14,21 +14,17 @@ def failed(text):
     return re.search(r"(?m)^(Circuit failed|Error)", text) is not None
 
 
-def test_dip_larger_than_peak(tmp_path):
-    figures, text = run_case(tmp_path, CASE)
+# (the VREF waveform, or None for the case as written), step, dip and peak in %
+@pytest.mark.parametrize("vref, step, low, high", [
+    (None, 2.0, -2.0, 1.0),
+    ("pwl(0 0.6 20u 0.6 25u 0.594 30u 0.6 240u 0.6 245u 0.618 250u 0.6)", 3.0, -1.0, 3.0),
+], ids=["dip_larger", "peak_larger"])
+def test_known_excursions_in_both_orders(vref, step, low, high, tmp_path):
+    figures, text = run_case(tmp_path, CASE, *([(DIP_THEN_PEAK, vref)] if vref else []))
     assert not failed(text), text
-    assert figures["step_pct"] == pytest.approx(2.0, abs=0.01)
-    assert figures["step_low_pct"] == pytest.approx(-2.0, abs=0.01)
-    assert figures["step_high_pct"] == pytest.approx(1.0, abs=0.01)
-
-
-def test_peak_larger_than_dip(tmp_path):
-    figures, text = run_case(tmp_path, CASE, (DIP_THEN_PEAK,
-                             "pwl(0 0.6 20u 0.6 25u 0.594 30u 0.6 240u 0.6 245u 0.618 250u 0.6)"))
-    assert not failed(text), text
-    assert figures["step_pct"] == pytest.approx(3.0, abs=0.01)
-    assert figures["step_low_pct"] == pytest.approx(-1.0, abs=0.01)
-    assert figures["step_high_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["step_pct"] == pytest.approx(step, abs=0.01)
+    assert figures["step_low_pct"] == pytest.approx(low, abs=0.01)
+    assert figures["step_high_pct"] == pytest.approx(high, abs=0.01)
 
 
 def test_in_percent_of_vref_before_the_edge(tmp_path):

@@ -32,44 +32,64 @@ dipped 12-14 %.
 
 ## Results
 
-Figures from `signoff run signoff/cacheref.toml` on commit 48b3ed3 (SIGNOFF PASS: every locked
-row met at all five corners, both planted circuit faults caught; the stretch noise row is missed
-at one corner and gates nothing). The run on ff94ed8, before the model's bench and fault went in,
-gave the same figure on every row that it shares (no file of the circuit changed between the
-two). The drawn core, cr_pnp8 and cr_res, ran
-extracted from its layout (capacitance); cr_mirror, cr_amp, cr_trim, cr_startup and cr_filter
-ran from their schematics. signoff labels such a figure "on the schematic" because some blocks
-are schematics; the column "netlist" below says which. Trim rows use 20 fixed-seed mismatch
-samples at each corner. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R
-and C), fast_hot (ff, 1.98 V, 85 C, low R and C), skew_fs_cold (fs: slower NMOS, faster PMOS,
-1.62 V, -20 C) and skew_sf_hot (sf, 1.98 V, 85 C).
+Figures from `signoff run signoff/cacheref.toml` on commit d01877b (Run U, SIGNOFF OPEN: every
+locked row met at all five corners, the three planted faults caught; open is only the own row
+startup_margin, listed in signoff/pending). The drawn core, cr_pnp8 and cr_res, ran extracted
+from its layout (capacitance); cr_mirror, cr_amp, cr_trim, cr_startup and cr_filter ran from
+their schematics. signoff labels such a figure "on the schematic" because some blocks are
+schematics; the column "netlist" below says which. Trim rows use 20 fixed-seed mismatch samples
+at each corner. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C),
+fast_hot (ff, 1.98 V, 85 C, low R and C), skew_fs_cold (fs: slower NMOS, faster PMOS, 1.62 V,
+-20 C) and skew_sf_hot (sf, 1.98 V, 85 C).
 
 | row | limit | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot | netlist |
 |---|---|---|---|---|---|---|---|
-| supply current (tt only) | <= 5 uA | 4.09 | | | | | schematic and extracted core |
+| supply current (tt only) | <= 5 uA | 3.83 | | | | | schematic and extracted core |
 | trim code in range | 1 | 20 of 20 | 20 of 20 | 20 of 20 | 20 of 20 | 20 of 20 | extracted core |
-| trimmed VREF error at 27 C, % | <= 0.4 | 0.268 | 0.258 | 0.249 | 0.262 | 0.232 | extracted core |
-| trimmed tempco, -20..85 C, ppm/C | <= 80 | 34.8 | 36.4 | 32.0 | 34.2 | 32.9 | extracted core |
-| PSRR, DC to 1 kHz, dB | >= 40 | 54.7 | 52.7 | 56.0 | 55.5 | 52.5 | extracted core |
-| phase margin, deg | >= 55 | 62.3 | 66.0 | 59.2 | 63.4 | 61.5 | extracted core |
-| start-up, 1 us / 10 us / 1 ms ramps, us | <= 200 | 40.4 | 64.5 | 25.3 | 52.3 | 191.6 | schematic and extracted core |
-| VREF at typical, trimmed, % | <= 0.4 | 0.169 | | | | | schematic and extracted core |
-| VREF at every corner, trimmed, % | <= 0.4 | 0.169 | 0.038 | 0.221 | 0.088 | 0.149 | schematic and extracted core |
+| trimmed VREF error at 27 C, % | <= 0.4 | 0.289 | 0.270 | 0.274 | 0.236 | 0.278 | extracted core |
+| trimmed tempco, -20..85 C, ppm/C | <= 80 | 33.6 | 35.5 | 31.7 | 35.1 | 30.8 | extracted core |
+| PSRR, DC to 1 kHz, dB | >= 40 | 55.1 | 52.5 | 56.3 | 54.3 | 54.4 | extracted core |
+| phase margin, deg | >= 55 | 74.2 | 78.2 | 70.8 | 74.8 | 74.3 | extracted core |
+| start-up, 1 us / 10 us / 1 ms ramps, us | <= 200 | 123.1 | 170.7 | 92.5 | 126.9 | 128.9 | schematic and extracted core |
+| VREF at typical, trimmed, % | <= 0.4 | 0.074 | | | | | schematic and extracted core |
+| VREF at every corner, trimmed, % | <= 0.4 | 0.074 | 0.176 | 0.058 | 0.200 | 0.210 | schematic and extracted core |
 | model against transistors, trimmed VREF over -20..85 C, mV | <= 1 | 0.0010 | 0.0010 | 0.0009 | 0.0009 | 0.0012 | model and extracted core |
-| noise at 1 kHz (stretch), uV/rtHz | <= 2 | 1.80 | 1.77 | 1.86 | 1.57 | **2.31, missed** | extracted core |
-| trimmed tempco at typical (stretch), ppm/C | <= 30 | 17.5 | | | | | extracted core |
-| start-up with +-6 mV input error, codes 0 and 31 (own row), us | <= 200 | 112.3 | 69.3 | 40.4 | 63.3 | 196.2 | schematic and extracted core |
-| start-up at both supply ends (own row), us | <= 200 | 46.2 | 197.6 | 40.4 | 52.3 | 191.6 | schematic and extracted core |
-| start-up at 1.8 V, both temperature ends (own row), us | <= 200 | 40.4 | 113.7 | 27.7 | 35.7 | 48.4 | schematic and extracted core |
+| noise at 1 kHz (stretch), uV/rtHz | <= 2 | **2.25, missed** | **2.11, missed** | **2.41, missed** | 1.94 | **2.84, missed** | extracted core |
+| trimmed tempco at typical (stretch), ppm/C | <= 30 | 16.1 | | | | | extracted core |
+| supply step, 100 mV with 1 us edges (own row), % | <= 2 | 0.40 | 0.42 | 0.41 | 0.43 | 0.39 | schematic and extracted core |
+| start-up within 100 us at 1.62, 1.8 and 1.98 V (own row), us | <= 100 | **138.5, missed** | **170.7, missed** | **110.0, missed** | **126.9, missed** | **148.2, missed** | schematic and extracted core |
+| start-up with +-6 mV input error, codes 0 and 31 (own row), us | <= 200 | 129.7 | 177.6 | 96.7 | 132.7 | 135.3 | schematic and extracted core |
+| start-up at both supply ends (own row), us | <= 200 | 138.5 | 170.7 | 110.0 | 126.9 | 148.2 | schematic and extracted core |
+| start-up at 1.8 V, both temperature ends (own row), us | <= 200 | 123.1 | 155.4 | 98.6 | 113.3 | 137.8 | schematic and extracted core |
 | trim switch on-resistance (own row), Ohm | <= 40 | 29.0 | 34.4 | 27.5 | 32.9 | 26.6 | schematic |
 
-Each cell is the worst over that corner's runs. The start-up figures near 200 us are all on the
-1 ms ramp to 1.98 V at 85 C: that ramp passes 1.62 V, where the clock starts, 182 us before it
-ends, and VREF enters its 1 % band some 10-16 us after the ramp ends. The stretch noise row is
-missed at skew_sf_hot (listed in signoff/pending; stretch rows gate nothing); doc/noise_attempts.md
-records why it is out of reach under the other limits, with three attempts.
+Each cell is the worst over that corner's runs. The supply-step row holds the settled macro at
+code 16 with its trim pins tied in the VDD domain, steps VDD by 100 mV with 1 us edges, holds
+200 us and steps back, down and back and up and back wherever 1.62-1.98 V allows, and reads the
+largest change of VREF from its value before the first edge until 200 us after the last edge.
+The first cut dipped 11.9-14.3 % there (`signoff sim ... supply_step` at each corner on commit
+7733698); doc/failures.md gives the cause and the fix, a current buffer between the Miller
+capacitor and the first stage.
 
-The drawn blocks, each signed off alone (SIGNOFF PASS, commit 48b3ed3; the same on ff94ed8):
+The start-up figures are all on the 1 us and 10 us ramps; the 1 ms ramps settle before VDD
+reaches 1.62 V at every corner. The buffer's gate bias starts at VDD and takes about 110 us to
+settle, and until then the start-up fires several times (doc/startup.png). That keeps the own
+row startup_margin (100 us, half the specification's 200) open; its three recorded attempts are
+in doc/failures.md. The stretch noise row is now missed at four corners (it gates nothing): the
+pair's tail was halved with Cc, and the amplifier makes 57-70 % of the noise at 1 kHz.
+
+| figure | first cut (Run T on 48b3ed3) | now (Run U on d01877b) |
+|---|---|---|
+| supply step, worst of five corners, % | 14.3 (`signoff sim` on 7733698) | 0.43 |
+| start-up, worst of the start-up rows, us | 197.6 | 177.6 |
+| phase margin, least, deg | 59.2 | 70.8 |
+| supply current at tt, uA | 4.09 | 3.83 |
+| untrimmed VREF at code 0, one sigma at tt, % | 0.94 | 1.94 |
+| trim codes of the 100 samples | 10-17 | 2-19 |
+| noise at 1 kHz, tt, uV/rtHz | 1.80 | 2.25 |
+
+The drawn blocks, each signed off alone (SIGNOFF PASS, commit 48b3ed3; the same on ff94ed8; no
+file of theirs has changed since):
 
 | block | configuration | DRC, LVS | row on the block alone | area |
 |---|---|---|---|---|
@@ -77,20 +97,24 @@ The drawn blocks, each signed off alone (SIGNOFF PASS, commit 48b3ed3; the same 
 | cr_res, res_high_po array | signoff/cr_res.toml | clean (KLayout and Magic), match | resistor ratios against the unit counts: 1.1e-5 ppm worst (limit 100 ppm) | 14621 um2 |
 
 The planted layout fault (tests/faults/pnp8_strap_open.patch: one Q2 emitter strap left off in
-layout/cr_pnp8.tcl) is caught by LVS and by the cr_pnp8 row. Of the macro's two planted circuit
-faults, tests/faults/startup_pullup_gate.patch is caught by the supply-current row (its bench
-finds no working state), and tests/faults/mirror_m3_short.patch (M3 of cr_mirror one L 10 device
-in place of the two-high stack, which doubles I3/I1 as the model reads it) by vref_typical
-(93.1 % against 0.4 %).
+layout/cr_pnp8.tcl) is caught by LVS and by the cr_pnp8 row. Of the macro's three planted
+circuit faults, tests/faults/startup_pullup_gate.patch is caught by the supply-current row (its
+bench finds no working state), tests/faults/mirror_m3_short.patch (M3 of cr_mirror one L 10
+device in place of the two-high stack, which doubles I3/I1 as the model reads it) by
+vref_typical, and tests/faults/compensation_on_x.patch (the Miller capacitor's far plate back on
+X) by supply_step (21.0 % at tt in Run W, doc/review_runs.md).
 
 ![Layout of cr_pnp8](doc/cr_pnp8_layout.png)
 ![Layout of cr_res](doc/cr_res_layout.png)
 
-Before trim, VREF at code 0 spreads by 0.94 % one sigma over the 20 samples at tt (0.92-0.96 %
-at the other corners) around 0.562 V, and the nominal part trims to code 12 at tt; the samples
-use codes 10 to 17. VREF at code 31 is 1.167 times VREF at code 0, so a part stays in range
-while its untrimmed VREF lies between 8.6 % below and 6.7 % above the nominal part's (the trim
-table in doc/datasheet.md).
+Before trim, VREF at code 0 spreads by 1.94 % one sigma over the 20 samples at tt (1.92-1.97 %
+at the other corners) around 0.564 V, and the nominal part trims to code 13 at every corner;
+the samples use codes 2 to 19. The spread doubled with the buffer: its source and sink
+currents mismatch into an input offset of 1.72 mV one sigma (0.76 mV before), which reaches
+VREF with a gain of 6.1 (doc/failures.md, "Amplifier offset of the buffered compensation").
+VREF at code 31 is 1.167 times VREF at code 0, so a part stays in range while its untrimmed
+VREF lies between 8.3 % below and 6.9 % above the nominal part's (the trim table in
+doc/datasheet.md); the model's 1,000 parts a corner all trim in range (doc/model_records.md).
 
 ![Trimmed VREF against temperature at each corner](doc/vref_temp.png)
 
@@ -103,8 +127,9 @@ that no locked corner holds are recorded, failures too, in doc/crossings.md (`ma
 
 The macro holds no logic (the trim pins are static levels), so it has no logic bench or digital
 flow. The datasheet, with the curves of PSRR, start-up and noise at the five corners and the
-trim table, is [doc/datasheet.md](doc/datasheet.md). The one open item, the stretch noise miss, is
-listed in signoff/pending, which CI prints. Design
+trim table, is [doc/datasheet.md](doc/datasheet.md). The open items (startup_margin, the stretch
+noise row, and the review findings that wait for later stages) are listed in signoff/pending,
+which CI prints. Design
 failures met so far are in doc/failures.md, and the review findings with the runs that cover
 them in doc/design_review.rst (run outputs of the review variants: doc/review_runs.md).
 
@@ -132,6 +157,8 @@ model's 1,000 parts a corner from block mismatch sigmas, trimmed), `make plots` 
 `make datasheet-runs` and `make datasheet-plots` (the curves of doc/datasheet.md). The datasheet
 benches have [[bench]] entries in signoff/cacheref.toml that no row reads, and `signoff run`
 leaves such benches out, so CI does not run them.
+
+CI ({CI_MINUTES}) stays under its 30-minute aim.
 
 ## Layout of the project
 
@@ -175,34 +202,33 @@ every number in it comes from a run of one block alone at the core's own levels
 The model bench (`signoff sim signoff/cacheref.toml model --corner C`) trims the macro with the
 product procedure at 27 C and 1.8 V, sweeps it at the corner's supply from -20 to 85 C, runs the
 blocks until the levels hold, and compares the model with the macro at the code that the macro
-chose. The figures below are from the model bench's logs in the `signoff run` on 48b3ed3 above
+chose. The figures below are from the model bench's logs in Run U (d01877b) above
 (extracted cr_pnp8 and cr_res; `signoff sim signoff/cacheref.toml model --corner C` gives the
 same one corner at a time):
 
 | figure | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot |
 |---|---|---|---|---|---|
 | largest model - macro difference, -20..85 C, mV | 0.0010 | 0.0010 | 0.0009 | 0.0009 | 0.0012 |
-| code, macro and model's own trim | 12, 12 | 12, 12 | 13, 13 | 12, 12 | 13, 13 |
-| tempco at that code, model and macro, ppm/C | 17.55, 17.54 | 17.92, 17.91 | 16.57, 16.56 | 16.92, 16.91 | 15.47, 15.46 |
-| V_EB1 and dV_EB at 27 C, mV | 658.5, 54.46 | 659.7, 54.50 | 657.5, 54.42 | 659.3, 54.47 | 656.6, 54.42 |
-| V_os at 27 C, mV, and its gain to VREF | 0.212, 6.09 | 0.202, 6.09 | 0.217, 6.13 | 0.211, 6.09 | 0.213, 6.12 |
-| I3/I1 at 27 C | 1.00086 | 1.00091 | 1.00080 | 1.00090 | 1.00080 |
-| noise at 1 kHz, model and macro .noise, uV/rtHz | 1.82, 1.80 | 1.77, 1.77 | 1.87, 1.86 | 1.58, 1.57 | 2.32, 2.31 |
-| largest noise shares | amp 45 %, Q1 29 %, Q2 15 % | amp 41 %, Q1 31 %, Q2 17 % | amp 50 %, Q1 27 %, Q2 14 % | amp 49 %, Q1 24 %, Q2 14 % | Q1 39 %, amp 36 %, Q2 19 % |
+| code, macro and model's own trim | 13, 13 | 13, 13 | 13, 13 | 13, 13 | 13, 13 |
+| tempco at that code, model and macro, ppm/C | 16.06, 16.06 | 17.93, 17.92 | 14.79, 14.78 | 15.48, 15.48 | 16.23, 16.22 |
+| V_EB1 and dV_EB at 27 C, mV | 658.4, 54.45 | 659.6, 54.48 | 657.3, 54.41 | 659.2, 54.46 | 656.4, 54.41 |
+| V_os at 27 C, mV, and its gain to VREF | -0.059, 6.13 | -0.079, 6.13 | -0.056, 6.13 | 0.002, 6.13 | -0.139, 6.13 |
+| I3/I1 at 27 C | 1.00084 | 1.00089 | 1.00078 | 1.00085 | 1.00082 |
+| noise at 1 kHz, model and macro .noise, uV/rtHz | 2.25, 2.25 | 2.12, 2.11 | 2.42, 2.41 | 1.94, 1.94 | 2.84, 2.84 |
+| largest noise shares | amp 64 %, Q1 19 %, Q2 10 % | amp 59 %, Q1 22 %, Q2 12 % | amp 70 %, Q1 16 %, Q2 8 % | amp 66 %, Q1 16 %, Q2 9 % | amp 57 %, Q1 26 %, Q2 12 % |
 
 The noise is taken where benches/noise.sp runs (code 16, the corner's temperature and supply).
 The transfer of each source to VREF is the derivative of the solved VREF, so the loop is taken as
 ideal at 1 kHz, and M0 and stage 2, which move all branches together, are left out. The kit's
-W3p40 pnp carry 1/f noise six to ten times their shot noise at 1 kHz, and that is why the array
-makes up 39-57 % of the total.
+W3p40 pnp carry 1/f noise six to ten times their shot noise at 1 kHz, so the array makes up
+24-38 % of the total; the amplifier, with half its former tail current, makes most of the rest.
 
 At 27 C the bench also prints the first-order form, VREF = (R3/R2)(V_EB1 + (R2/R1) dV_EB)
-with the measured V_EB1 and dV_EB (0.5973 V at tt), beside the full solution (0.5990 V). The
-difference is mostly the offset (0.21 mV times 6.1) and M3's VSD (I3/I1 of 1.0009).
+with the measured V_EB1 and dV_EB (0.60021 V at tt, code 13), beside the full solution
+(0.60038 V); the difference is the offset and M3's VSD (I3/I1 of 1.0008).
 The block benches `mirror` (m2_ratio, m3_ratio, m3_slope_pct_v) and `amp_offset` (vos_mv)
 run the same blocks on their own, one mismatch sample a run, for the model's sigmas.
 
 The model's records over 1,000 parts a corner (`make model-records`, doc/model_records.md) give
-an untrimmed spread of 0.93-1.04 % one sigma against 0.92-0.96 % on the 20 transistor samples,
-with the amplifier offset 59-66 % of the variance and the mirror 38-46 %; every part trims
-in range, and the worst residual at 27 C and 1.8 V is +0.273 to +0.285 %.
+an untrimmed spread of about 1.8-1.9 % one sigma against 1.92-1.97 % on the 20 transistor samples,
+nearly all of it the amplifier's offset (1.7-1.8 % of VREF); every part trims in range.

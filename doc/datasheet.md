@@ -1,7 +1,7 @@
 # cacheref datasheet
 
 cacheref is a 0.600 V current-mode bandgap reference (Banba topology), a hard macro on the
-1.8 V devices of sky130A. It draws about 4.1 uA from a 1.62-1.98 V supply, works from -20 to
+1.8 V devices of sky130A. It draws about 3.8 uA from a 1.62-1.98 V supply, works from -20 to
 85 C into a 2 pF load and is trimmed once at 27 C with a 5-bit code on static pins. It is meant
 for the retention regulator of SRAM caches that stay on while the cores sleep, so it has no
 enable pin and starts by itself from any supply ramp.
@@ -36,14 +36,16 @@ off or driven from fuses or retention flops. Levels between the rails were not s
 The figures come from two runs on the same circuit (no file under xschem/, spice/ or layout/
 changed between them):
 
-- **Run S**: `signoff run signoff/cacheref.toml` on commit ff94ed8 (SIGNOFF OPEN, only the
-  model row open, as its model was not built then). Five corners. The trim rows use 20
-  fixed-seed mismatch samples at each corner, the other rows the nominal part at each corner.
-  `signoff run signoff/cacheref.toml` on commit 48b3ed3 (Run T, with the model; SIGNOFF PASS)
-  gave the same figure on every row of Run S, and the model's figures below are from Run T.
-- **Run D**: `make datasheet-runs` on commit df95d15, which calls
+- **Run U**: `signoff run signoff/cacheref.toml` on commit d01877b (SIGNOFF OPEN, only the own
+  row startup_margin open). Five corners. The trim rows use 20 fixed-seed mismatch samples at
+  each corner, the other rows the nominal part at each corner. The model's figures are from
+  the model bench's logs of the same run.
+- **Run D**: `make datasheet-runs` on commit f7c50bc, which calls
   `signoff sim signoff/cacheref.toml BENCH --corner C` once for each bench and corner
   (the calls are listed in build/datasheet/runs.md). These are nominal parts, without mismatch.
+
+The first cut's figures (Runs S and T on ff94ed8 and 48b3ed3, before the supply-step repair)
+are kept in the README's comparison table and in doc/design_review.rst.
 
 In both runs cr_pnp8 and cr_res ran extracted from their layouts (capacitance only), and
 cr_mirror, cr_amp, cr_trim, cr_startup and cr_filter ran from their schematics with estimated
@@ -56,41 +58,49 @@ mismatch samples of each corner where the row has them.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| supply current | after a 10 us ramp, code 16 | 3.71 (slow_cold) | 4.09 | 4.60 (fast_hot) | uA | D, supply bench |
-| VREF, trimmed | 27 C, 1.62-1.98 V, after one trim at 1.8 V, 100 parts | 0.5986 | 0.5990 | 0.6016 | V | S, trim bench logs |
-| VREF error, trimmed | as above, worst of each part | | 0.169 | 0.268 (tt, sample 5) | % | S, trimmed_accuracy |
-| tempco, trimmed (box, -20 to 85 C) | trim at 27 C, 100 parts | 10.3 | 17.5 | 36.4 (slow_cold, sample 11) | ppm/C | S, trimmed_tempco |
-| PSRR | worst from 1 Hz to 1 kHz | 52.5 (skew_sf_hot) | 54.7 | 56.0 (fast_hot) | dB | S, psrr (D gives the same) |
-| PSRR | at 10 kHz | 14.7 (skew_sf_hot) | 17.7 | 20.2 (skew_fs_cold) | dB | D, psrr_curve |
-| PSRR | worst from 1 Hz to 1 MHz, found at 50-71 kHz | -1.0 (fast_hot) | 0.1 | 1.1 | dB | D, psrr_curve |
-| start-up time | VREF within 1 % of final after VDD reaches 1.62 V; ramps of 1 us, 10 us and 1 ms; -20 and 85 C | 0 | 40.4 | 191.6 (skew_sf_hot, 85 C, 1 ms) | us | S, startup |
-| output noise density | at 1 kHz | 1.57 (skew_fs_cold) | 1.80 | 2.31 (skew_sf_hot) | uV/rtHz | S, noise (D gives the same) |
-| output noise | 10 Hz to 100 kHz, rms | 201 | 226 | 272 (skew_sf_hot) | uV | D, noise_curve |
-| phase margin of the loop | Tian probe at the mirror gate | 59.2 (fast_hot) | 62.3 | 66.0 (slow_cold) | deg | S, loop |
-| unity-gain frequency of the loop | | 40.7 (skew_sf_hot) | 51.1 | 62.8 (skew_fs_cold) | kHz | S, loop |
-| trim step | tt, codes 1 to 31 | 3.00 | 3.02 | 3.10 | mV | D, trim_table |
-| trim switch on-resistance | -20 and 85 C | 16.9 | | 34.4 (slow_cold, 85 C) | Ohm | S, trim_switch_ron |
+| supply current | after a 10 us ramp, code 16 | 3.48 (slow_cold) | 3.83 | 4.32 (fast_hot) | uA | D, supply bench |
+| VREF, trimmed | 27 C, 1.62-1.98 V, after one trim at 1.8 V, 100 parts | 0.5986 | 0.6002 | 0.6017 | V | U, trim bench logs |
+| VREF error, trimmed | as above, worst of each part | | 0.074 | 0.289 (tt) | % | U, trimmed_accuracy |
+| tempco, trimmed (box, -20 to 85 C) | trim at 27 C, 100 parts | 9.6 | 16.1 | 35.5 (slow_cold) | ppm/C | U, trimmed_tempco |
+| PSRR | worst from 1 Hz to 1 kHz | 52.5 (slow_cold) | 55.1 | 56.3 (fast_hot) | dB | U, psrr (D gives the same) |
+| PSRR | at 10 kHz | 33.7 (slow_cold) | 36.0 | 37.0 (fast_hot) | dB | D, psrr_curve |
+| PSRR | worst from 1 Hz to 1 MHz, found at 35-45 kHz | 28.5 (skew_fs_cold) | 29.5 | 29.5 | dB | D, psrr_curve |
+| VREF change on a supply step | 100 mV, 1 us edges, down and up where 1.62-1.98 V allows, code 16 | 0.39 (skew_sf_hot) | 0.40 | 0.43 (skew_fs_cold) | % | U, supply_step |
+| start-up time | VREF within 1 % of final after VDD reaches 1.62 V; ramps of 1 us, 10 us and 1 ms; -20 and 85 C | 0 | 123.1 | 170.7 (slow_cold, -20 C, 1 us) | us | U, startup |
+| output noise density | at 1 kHz | 1.94 (skew_fs_cold) | 2.25 | 2.84 (skew_sf_hot) | uV/rtHz | U, noise (D gives the same) |
+| output noise | 10 Hz to 100 kHz, rms | 279 | 326 | 387 (fast_hot) | uV | D, noise_curve |
+| phase margin of the loop | Tian probe at the mirror gate | 70.8 (fast_hot) | 74.2 | 78.2 (slow_cold) | deg | U, loop |
+| unity-gain frequency of the loop | | 44.1 (skew_sf_hot) | 55.7 | 66.9 (skew_fs_cold) | kHz | U, loop |
+| trim step | tt, codes 1 to 31 | 2.99 | 3.02 | 3.09 | mV | D, trim_table |
+| trim switch on-resistance | -20 and 85 C | 16.9 | | 34.4 (slow_cold, 85 C) | Ohm | U, trim_switch_ron |
 
 A start-up time of 0 means that VREF was already inside its 1 % band when VDD passed 1.62 V,
-which is the case for every 1 ms ramp but the one at skew_sf_hot, 85 C. There VREF enters the
-band 10-16 us after the ramp ends, and the ramp passes 1.62 V 182 us before it ends. The
-project's own rows add start-up at both supply ends (197.6 us worst, slow_cold at 1.98 V, 85 C,
-1 ms ramp) and with an emulated amplifier input error of +-6 mV at codes 0 and 31 (196.2 us
-worst, skew_sf_hot), both in Run S. The tempco and trimmed VREF rows are the only ones with
-mismatch. The untrimmed spread below shows how much mismatch moves VREF before trim.
+which is the case for every 1 ms ramp. The fast ramps take up to 171 us: the current buffer of the
+compensation has its gate bias at VDD at power-up and comes on only after about 110 us, and
+until then the start-up fires several times before the loop holds (doc/startup.png). The
+project's own rows add start-up at both supply ends (170.7 us worst, slow_cold at 1.62 V,
+-20 C, 1 us ramp) and with an emulated amplifier input error of +-6 mV at codes 0 and 31
+(177.6 us worst, slow_cold), both in Run U; the own row that asks for 100 us is missed
+(signoff/pending). The tempco and trimmed VREF rows are the only ones with mismatch. The
+untrimmed spread below shows how much mismatch moves VREF before trim.
 
-PSRR is the loop's up to about 1 kHz. Above that it falls by about 20 dB a decade, and
-between roughly 30 kHz and 100 kHz a supply ripple reaches VREF with little or no
-attenuation (at fast_hot it is 1 dB larger on VREF than on VDD, at 63 kHz). Above 100 kHz
-the 10 pF filter capacitor on VREF takes over. A regulator that follows VREF should filter
-supply ripple in that band, or place the macro behind a quiet supply. Below about 1 kHz the
-noise is flicker noise, falling by about 10 dB a decade from 43 uV/rtHz at 1 Hz (tt), and it
+A step of the supply moves no charge through the Miller capacitor, whose far plate sits on a
+VDD-referred node, so VREF moves by under 0.5 % on a 100 mV step with 1 us edges and is back
+within 0.1 % 13-19 us after each edge (doc/supply_step.png). The first cut, with the capacitor on the
+ground-referred stage-1 output, dipped 11.9-14.3 %.
+
+PSRR is the loop's up to about 1 kHz. Above that it falls by about 20 dB a decade to its
+least, 28.5-29.5 dB at 35-45 kHz, and rises again where the 10 pF filter capacitor on VREF
+takes over. The first cut's supply-referred gate with its Miller capacitor on X let a ripple
+between about 30 and 100 kHz reach VREF with no attenuation; the buffered compensation keeps
+about 29 dB there. Below about 1 kHz the
+noise is flicker noise, falling by about 10 dB a decade, and it
 rolls off above about 30 kHz, where the loop's bandwidth ends and the 10 pF filter takes over. The figures are estimates from .noise at the DC
 point.
 
-The supply current has a locked row at tt only (4.09 uA in Run S). The crossings of the
-corners (doc/crossings.md, `make crossings` on 4b9ad2c, schematic labels as above) measured
-at most 4.87 uA, at ss with low R and C, 1.62 V, -20 C.
+The supply current has a locked row at tt only (3.83 uA in Run U). The crossings of the
+corners (doc/crossings.md, `make crossings` on 277d5e9, the circuit of d01877b, schematic labels
+as above) measured at most 4.58 uA, at ss with low R and C, 1.62 V, -20 C.
 
 ## Curves
 
@@ -98,66 +108,69 @@ at most 4.87 uA, at ss with low R and C, 1.62 V, -20 C.
 
 ![VREF after supply ramps of 1 us, 10 us and 1 ms at the five corners, -20 and 85 C](startup.png)
 
+![VREF through 100 mV supply steps with 1 us edges at the five corners](supply_step.png)
+
 ![Output noise density at the five corners](noise.png)
 
 ![Trimmed VREF against temperature at each corner](vref_temp.png)
 
-psrr.png, startup.png and noise.png are drawn by `make datasheet-plots` from Run D. The
-start-up curves are at code 16, the untrimmed middle code, so they settle near 0.611 V.
-vref_temp.png is drawn by `make plots` from the trim bench's temperature sweeps in Run S:
-the nominal part of each corner and its 20 mismatch samples, each trimmed at 27 C.
+psrr.png, startup.png, supply_step.png and noise.png are drawn by `make datasheet-plots` from
+Run D. The start-up and supply-step curves are at code 16, the untrimmed middle code, so they
+settle near 0.609 V. vref_temp.png is drawn by `make plots` from the trim bench's temperature
+sweeps in Run U: the nominal part of each corner and its 20 mismatch samples, each trimmed at
+27 C.
 
 ## Trim
 
 The code k adds k steps of 1/8 of a resistor unit (0.5 % of nominal R3) to R3. Each bit's
 segment is shorted by an NMOS switch while the bit is low. A closed switch leaves its
 on-resistance in R3, so each set bit adds a little less than its binary weight, and the
-steps alternate between about 3.00 mV and 3.10 mV. Every step is positive, so the code is
+steps alternate between about 2.99 mV and 3.09 mV. Every step is positive, so the code is
 monotonic.
 
 Trim table of the nominal part at tt (27 C, 1.8 V, the tester's meter on VREF), Run D,
-`signoff sim signoff/cacheref.toml trim_table --corner tt` on df95d15. Each code is a
+`signoff sim signoff/cacheref.toml trim_table --corner tt` on f7c50bc. Each code is a
 transient from the supply ramp, as the trim bench runs it. The step is VREF at that code less
 VREF at the code below.
 
 | code | step, mV | VREF, V |
 |---|---|---|
-| 0 | | 0.56257 |
-| 1 | 3.009 | 0.56558 |
-| 2 | 3.032 | 0.56862 |
-| 3 | 3.008 | 0.57162 |
-| 4 | 3.054 | 0.57468 |
-| 5 | 3.008 | 0.57769 |
-| 6 | 3.030 | 0.58072 |
-| 7 | 3.007 | 0.58372 |
-| 8 | 3.076 | 0.58680 |
-| 9 | 3.007 | 0.58981 |
-| 10 | 3.029 | 0.59283 |
-| 11 | 3.006 | 0.59584 |
-| 12 | 3.052 | 0.59889 |
-| 13 | 3.005 | 0.60190 |
-| 14 | 3.028 | 0.60493 |
-| 15 | 3.005 | 0.60793 |
-| 16 | 3.097 | 0.61103 |
-| 17 | 3.004 | 0.61403 |
-| 18 | 3.027 | 0.61706 |
-| 19 | 3.004 | 0.62006 |
-| 20 | 3.050 | 0.62311 |
-| 21 | 3.003 | 0.62612 |
-| 22 | 3.026 | 0.62914 |
-| 23 | 3.003 | 0.63215 |
-| 24 | 3.072 | 0.63522 |
-| 25 | 3.002 | 0.63822 |
-| 26 | 3.025 | 0.64124 |
-| 27 | 3.002 | 0.64425 |
-| 28 | 3.048 | 0.64729 |
-| 29 | 3.001 | 0.65029 |
-| 30 | 3.024 | 0.65332 |
-| 31 | 3.001 | 0.65632 |
+| 0 |  | 0.56103 |
+| 1 | 3.001 | 0.56403 |
+| 2 | 3.023 | 0.56705 |
+| 3 | 3.000 | 0.57005 |
+| 4 | 3.046 | 0.57310 |
+| 5 | 2.999 | 0.57609 |
+| 6 | 3.022 | 0.57912 |
+| 7 | 2.999 | 0.58212 |
+| 8 | 3.068 | 0.58518 |
+| 9 | 2.998 | 0.58818 |
+| 10 | 3.021 | 0.59120 |
+| 11 | 2.998 | 0.59420 |
+| 12 | 3.044 | 0.59724 |
+| 13 | 2.997 | 0.60024 |
+| 14 | 3.020 | 0.60326 |
+| 15 | 2.997 | 0.60626 |
+| 16 | 3.089 | 0.60935 |
+| 17 | 2.996 | 0.61234 |
+| 18 | 3.019 | 0.61536 |
+| 19 | 2.996 | 0.61836 |
+| 20 | 3.041 | 0.62140 |
+| 21 | 2.995 | 0.62439 |
+| 22 | 3.018 | 0.62741 |
+| 23 | 2.995 | 0.63041 |
+| 24 | 3.063 | 0.63347 |
+| 25 | 2.994 | 0.63646 |
+| 26 | 3.017 | 0.63948 |
+| 27 | 2.993 | 0.64247 |
+| 28 | 3.039 | 0.64551 |
+| 29 | 2.993 | 0.64851 |
+| 30 | 3.016 | 0.65152 |
+| 31 | 2.992 | 0.65451 |
 
-The nominal part trims to code 12 (0.59889 V). VREF(31) is 1.167 times VREF(0), so a part
-trims in range while its VREF at code 0 lies between 0.514 V and 0.600 V, that is 8.6 % below
-to 6.7 % above the nominal part's 0.5626 V.
+The nominal part trims to code 13 (0.60024 V). VREF(31) is 1.167 times VREF(0), so a part
+trims in range while its VREF at code 0 lies between 0.514 V and 0.600 V, that is 8.3 % below
+to 6.9 % above the nominal part's 0.5610 V.
 
 ### Production trim
 
@@ -178,31 +191,31 @@ measured codes lie more than two steps off the predicted line. With the measurem
 file with the columns code and vref, `python3 -m cacheref.trim FILE.csv` prints the code,
 whether 0.600 V lay in range, and the predicted and measured residuals in percent.
 
-In Run S the procedure trimmed all 100 mismatch samples in range (codes 10 to 17). The worst
-trimmed error was 0.268 % over 1.62, 1.8 and 1.98 V after the single trim at 1.8 V, and the
-prediction lay within 0.029 % of the measured residual in all 105 trims.
+In Run U the procedure trimmed all 100 mismatch samples in range (codes 2 to 19). The worst
+trimmed error was 0.289 % over 1.62, 1.8 and 1.98 V after the single trim at 1.8 V, and the
+prediction lay within 0.023 % of the measured residual in all 105 trims.
 
 ### Untrimmed spread
 
 VREF at code 0 before trim, at 27 C and 1.8 V with the meter on, from the trim bench's logs of
-Run S (the first line of each log under build/signoff/cacheref/spec/trim), 20 mismatch samples
+Run U (the first line of each log under build/signoff/cacheref/spec/trim), 20 mismatch samples
 at each corner. The spread is computed by `make datasheet-plots`.
 
 | corner | mean, V | one sigma, mV | one sigma, % | least, V | greatest, V | codes chosen | trimmed VREF at 27 C, V |
 |---|---|---|---|---|---|---|---|
-| tt | 0.5620 | 5.30 | 0.94 | 0.5500 | 0.5688 | 10-17 | 0.5988-0.6016 |
-| slow_cold | 0.5627 | 5.42 | 0.96 | 0.5506 | 0.5698 | 10-17 | 0.5986-0.6015 |
-| fast_hot | 0.5613 | 5.14 | 0.92 | 0.5497 | 0.5678 | 11-17 | 0.5986-0.6015 |
-| skew_fs_cold | 0.5624 | 5.35 | 0.95 | 0.5503 | 0.5691 | 10-17 | 0.5987-0.6016 |
-| skew_sf_hot | 0.5610 | 5.26 | 0.94 | 0.5491 | 0.5680 | 10-17 | 0.5986-0.6013 |
+| tt | 0.5636 | 10.95 | 1.94 | 0.5462 | 0.5920 | 3-18 | 0.5988-0.6017 |
+| slow_cold | 0.5641 | 11.00 | 1.95 | 0.5469 | 0.5926 | 2-18 | 0.5987-0.6016 |
+| fast_hot | 0.5630 | 10.82 | 1.92 | 0.5455 | 0.5912 | 3-18 | 0.5986-0.6016 |
+| skew_fs_cold | 0.5643 | 11.12 | 1.97 | 0.5465 | 0.5932 | 2-18 | 0.5989-0.6014 |
+| skew_sf_hot | 0.5621 | 10.77 | 1.92 | 0.5451 | 0.5901 | 3-19 | 0.5986-0.6017 |
 
 The samples draw every device of the kit's mismatch model, so the spread holds the
 amplifier's offset, the mirror's ratio errors, the resistor ratios and the pnp array together:
 the kit's combined models give pnp_05v5_W3p40L3p40 IS and BF mismatch (0.13 and 0.45 times
 the sigmas of the W0p68 device), which the samples draw for each of the nine devices. The split of the spread by source, with the amplifier
 offset referred to VREF alone, is in the Model section below. It comes from the model: the
-offset gives 4.2-4.6 mV one sigma at VREF (0.75-0.81 %), 59-66 % of the variance, and the
-mirror's ratios most of the rest.
+offset gives 9.8-10.3 mV one sigma at VREF (1.75-1.84 %), about nine tenths of the variance,
+and the mirror's ratios most of the rest.
 
 ## Area
 
@@ -248,54 +261,54 @@ currents against drain voltage and the amplifier's input offset. The model bench
 (`signoff sim signoff/cacheref.toml model --corner C`, one corner at a time) trims the
 macro, sweeps it from -20 to 85 C and compares it with the model at the macro's code. The model
 meets the macro within 0.0009-0.0012 mV at the five corners, picks the same code at each, and
-gives its tempco within 0.01 ppm/C (Run T, the model bench's logs; the table is in the README,
-section Model). Its noise at 1 kHz lies within 0.02 uV/rtHz of the macro's .noise at every
+gives its tempco within 0.01 ppm/C (Run U, the model bench's logs; the table is in the README,
+section Model). Its noise at 1 kHz lies within 0.01 uV/rtHz of the macro's .noise at every
 corner.
 
 The figures below are from the model, not from transistors. They come from `make model-records`
-on 9722dcb (doc/model_records.md). The sigma of each mismatch source was taken from 20 fixed-seed
-mismatch samples of its block run at each corner (amp_offset and mirror on the schematics, the
-resistor ratios and the pnp array's emitter drop on the extracted cr_res and cr_pnp8). The model
-then drew 1,000 parts a corner from those sigmas, at 27 C and 1.8 V with the tester's meter, and
-trimmed each with the product procedure.
+(doc/model_records.md), whose block runs were made on 76f4b3d, the circuit of Run U. The sigma
+of each mismatch source was taken from 20 fixed-seed mismatch samples of its block run at each
+corner (amp_offset and mirror on the schematics, the resistor ratios and the pnp array's emitter
+drop on the extracted cr_res and cr_pnp8). The model then drew 1,000 parts a corner from those
+sigmas, at 27 C and 1.8 V with the tester's meter, and trimmed each with the product procedure.
 
 | figure (model, 1,000 parts a corner) | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot |
 |---|---|---|---|---|---|
-| untrimmed VREF at code 0, mean, V | 0.5629 | 0.5636 | 0.5621 | 0.5634 | 0.5617 |
-| untrimmed one sigma, mV | 5.50 | 5.80 | 5.30 | 5.87 | 5.23 |
-| untrimmed one sigma, % | 0.98 | 1.03 | 0.94 | 1.04 | 0.93 |
-| amplifier offset referred to VREF before trim, one sigma, mV (%) | 4.35 (0.77) | 4.46 (0.79) | 4.32 (0.77) | 4.55 (0.81) | 4.24 (0.75) |
+| untrimmed VREF at code 0, mean, V | 0.5615 | 0.5621 | 0.5608 | 0.5622 | 0.5600 |
+| untrimmed one sigma, mV | 10.31 | 10.45 | 10.33 | 10.84 | 10.12 |
+| untrimmed one sigma, % | 1.84 | 1.86 | 1.84 | 1.93 | 1.81 |
+| amplifier offset referred to VREF before trim, one sigma, mV (%) | 9.88 (1.76) | 9.92 (1.76) | 9.99 (1.78) | 10.34 (1.84) | 9.77 (1.75) |
 | parts that trim in range | 1000 of 1000 | 1000 of 1000 | 1000 of 1000 | 1000 of 1000 | 1000 of 1000 |
-| codes chosen | 6-19 | 5-19 | 7-19 | 5-19 | 7-19 |
-| residual after trim at 27 C and 1.8 V, worst, % | +0.275 | +0.280 | +0.273 | +0.285 | +0.275 |
-| residual after trim, one sigma, % | 0.146 | 0.144 | 0.146 | 0.143 | 0.144 |
+| codes chosen | 2-26 | 2-26 | 3-26 | 1-26 | 3-26 |
+| residual after trim at 27 C and 1.8 V, worst, % | +0.284 | +0.287 | +0.282 | +0.281 | +0.277 |
+| residual after trim, one sigma, % | 0.146 | 0.148 | 0.146 | 0.147 | 0.148 |
 
-The amplifier's offset is 0.74-0.80 mV one sigma at its input, and the loop's gain from the offset
+The amplifier's offset is 1.71-1.80 mV one sigma at its input, and the loop's gain from the offset
 to VREF is 5.73 at code 0, so the offset alone gives the row above. The split of the untrimmed
 spread by source, each source drawn alone on the same 1,000 draws at tt (the other corners are
 within a few points, doc/model_records.md):
 
 | source alone (model, tt) | one sigma at VREF, mV | share of the variance |
 |---|---|---|
-| amplifier offset | 4.35 | 63 % |
-| mirror, M2/M1 and M3/M1 together | 3.59 | 43 % |
-| R3/R2a | 0.37 | 0.5 % |
-| pnp array emitter drop | 0.37 | 0.4 % |
-| R2a/R1 | 0.33 | 0.4 % |
-| R2b/R2a | 0.28 | 0.3 % |
+| amplifier offset | 9.88 | 92 % |
+| mirror, M2/M1 and M3/M1 together | 3.59 | 12 % |
+| R3/R2a | 0.37 | 0.1 % |
+| pnp array emitter drop | 0.37 | 0.1 % |
+| R2a/R1 | 0.33 | 0.1 % |
+| R2b/R2a | 0.28 | 0.1 % |
 
-The sources add linearly in the model. The shares add to 107 % because these 1,000 draws happen
-to correlate the offset's part with the mirror's by -0.07. The offset and the mirror make up
-nearly all of the spread, and the resistors and the pnp array together make up 1.5-2.5 %.
+The sources add linearly in the model. The shares add to 104 % because these 1,000 draws happen
+to correlate the offset's part with the mirror's by -0.07. Since the buffered compensation the
+amplifier's offset makes up nine tenths of the spread: the buffer's source and sink carry 158 nA
+each, and their mismatch, divided by the pair's halved gm, doubled the input offset
+(doc/failures.md). The trim still takes every part, but the codes reach 1 at skew_fs_cold, one
+step from the end of the range, where the first cut's reached 5.
 
-The untrimmed sigma of the model agrees with the 20 transistor samples of Run S (0.92-0.96 %) to
-within the roughly 16 % uncertainty of a sigma from 20 samples. At slow_cold and skew_fs_cold the
-model gives 1.03-1.04 % because the block runs there are at -20 C, where the mirror's ratios
-spread more (0.59 % against 0.53 % at 27 C), while the parts are trimmed at 27 C. With the block
-sigmas taken again at 27 C and 1.8 V the model gives 0.97-0.99 % at every corner. The model's
-worst residual (0.273-0.285 %) is a little above Run S's 0.232-0.268 %, and its codes (5-19)
-are wider than Run S's (10-17), because 1,000 parts reach further into the tails than 20. The
-model's residual is at 1.8 V only, while Run S takes the worst of 1.62, 1.8 and 1.98 V.
+The untrimmed sigma of the model agrees with the 20 transistor samples of Run U (1.92-1.97 %)
+to within the roughly 16 % uncertainty of a sigma from 20 samples. The model's worst residual
+(0.277-0.287 %) lies near Run U's 0.236-0.289 %, and its codes (1-26) are wider than Run U's
+(2-19), because 1,000 parts reach further into the tails than 20. The model's residual is at
+1.8 V only, while Run U takes the worst of 1.62, 1.8 and 1.98 V.
 
 ## What was not run
 
@@ -305,7 +318,8 @@ model's residual is at 1.8 V only, while Run S takes the worst of 1.62, 1.8 and 
   corner, not with mismatch. The start-up rows emulate a +-6 mV amplifier input error instead.
 - The trim table was run at tt only, without mismatch.
 - Noise below 1 Hz (the 0.1-10 Hz band) and above 1 MHz, and PSRR above 1 MHz, were not run.
-- Load steps, supply steps in transient and trim-pin levels between the rails were not run.
+- Load steps and trim-pin levels between the rails were not run. Supply steps were run on the
+  nominal part at code 16 only, 100 mV with 1 us edges at each corner's own supply.
 - The split of the untrimmed spread by source, the share in range over 1,000 parts and the
   residual after trim come from the model only, at 27 C and 1.8 V, with the block sigmas from 20
   mismatch samples a corner. No transistor run holds 1,000 parts.
