@@ -266,7 +266,8 @@ section Model). Its noise at 1 kHz lies within 0.01 uV/rtHz of the macro's .nois
 corner.
 
 The figures below are from the model, not from transistors. They come from `make model-records`
-(doc/model_records.md), whose block runs were made on 76f4b3d, the circuit of Run U. The sigma
+(doc/model_records.md): its block runs were made on 76f4b3d and the record was written again
+on 12cda28 with Run U's transistor figures beside it; both hold the circuit of Run U. The sigma
 of each mismatch source was taken from 20 fixed-seed mismatch samples of its block run at each
 corner (amp_offset and mirror on the schematics, the resistor ratios and the pnp array's emitter
 drop on the extracted cr_res and cr_pnp8). The model then drew 1,000 parts a corner from those
