@@ -274,4 +274,5 @@ The runs named below:
      - moderate
      - No second top level; CI minutes measured on a clean clone at each landing and stated in
        the README.
-     - {CI_minutes}
+     - CI on a fresh clone of 4c8ba70 with ../shared beside it, alone on 8 cores: 29 minutes
+       (1744 s), green; with a second clone beside it on the same cores, 55 minutes each.

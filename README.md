@@ -158,7 +158,9 @@ model's 1,000 parts a corner from block mismatch sigmas, trimmed), `make plots` 
 benches have [[bench]] entries in signoff/cacheref.toml that no row reads, and `signoff run`
 leaves such benches out, so CI does not run them.
 
-CI ({CI_MINUTES}) stays under its 30-minute aim.
+CI took 29 minutes (1744 s) on a fresh clone of 4c8ba70 with ../shared beside it, run alone on this
+8-core machine (`.ci/run` with an empty HOME), just under its 30-minute aim; the trim rows (105
+trims) and the model bench take most of it. Two clones run side by side took 55 minutes each.
 
 ## Layout of the project
 
