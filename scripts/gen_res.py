@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Types out xschem/cr_res.sch: every resistor of the core as units of one res_high_po_0p69 strip.
+"""Types out xschem/cr_res.sch: every resistor of the core as units of one res_high_po_0p69 strip,
+R4a and R4b of the curvature branch included.
 
 A resistor is a chain of groups between two nets, and a group is one unit or several units in
-parallel, so R1 = 4 + 1/2 + 1/4 units is the chain [1, 1, 1, 1, 2, 4].
+parallel, so R1 = 5 + 1/2 + 1/4 units is the chain [1, 1, 1, 1, 1, 2, 4].
 """
 
 from pathlib import Path
@@ -12,17 +13,19 @@ HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {
 
 # name, top net, bottom net, groups (units in parallel in each group, in series)
 RESISTORS = [
-    ("R1", "B", "EB", [1, 1, 1, 1, 2, 4], "R1 = 4.75 units: R2/R1 = 10.74 sets the PTAT share"),
-    ("R2a", "A", "VSS", [1] * 51, "R2a = 51 units: VEB1 current"),
-    ("R2b", "B", "VSS", [1] * 51, "R2b = 51 units, matched to R2a"),
-    ("R3", "VREF", "S4", [1] * 23, "R3 fixed = 23 units: VREF at k = 0 is 8 % under nominal"),
-    ("RS4", "S4", "S3", [1, 1], "segment 4: 2 units, 16 LSB"),
-    ("RS3", "S3", "S2", [1], "segment 3: 1 unit, 8 LSB"),
-    ("RS2", "S2", "S1", [2], "segment 2: 1/2 unit, 4 LSB"),
-    ("RS1", "S1", "S0", [4], "segment 1: 1/4 unit, 2 LSB"),
-    ("RS0", "S0", "VSS", [8], "segment 0: 1/8 unit, 1 LSB = 0.5 % of nominal R3"),
+    ("R1", "B", "EB", [1, 1, 1, 1, 1, 2, 4], "R1 = 5.75 units: R2/R1 = 10.43 with R4 in place sets the PTAT share"),
+    ("R2a", "A", "VSS", [1] * 60, "R2a = 60 units: VEB1 current; 60, not 51, keeps the supply under 5 uA with M5"),
+    ("R2b", "B", "VSS", [1] * 60, "R2b = 60 units, matched to R2a"),
+    ("R4a", "A", "C", [1] * 20, "R4a = 20 units: (VEB1 - VEB3) / R4a takes VEB1's curvature off A"),
+    ("R4b", "B", "C", [1] * 20, "R4b = 20 units, matched to R4a, the same off B"),
+    ("R3", "VREF", "S4", [1] * 27, "R3 fixed = 27 units: the nominal part trims near code 22"),
+    ("RS4", "S4", "S3", [1, 1, 3, 3], "segment 4: 8/3 unit, 16 LSB"),
+    ("RS3", "S3", "S2", [1, 3], "segment 3: 4/3 unit, 8 LSB"),
+    ("RS2", "S2", "S1", [3, 3], "segment 2: 2/3 unit, 4 LSB"),
+    ("RS1", "S1", "S0", [3], "segment 1: 1/3 unit, 2 LSB"),
+    ("RS0", "S0", "VSS", [6], "segment 0: 1/6 unit, 1 LSB = 0.54 % of nominal R3"),
 ]
-PORTS = ["A", "B", "EB", "VREF", "S4", "S3", "S2", "S1", "S0", "VSS"]
+PORTS = ["A", "B", "C", "EB", "VREF", "S4", "S3", "S2", "S1", "S0", "VSS"]
 
 
 def unit(name, x, y, top, bottom):

@@ -10,6 +10,7 @@ C {iopin.sym} -200 -240 0 0 {name=p3 lab=A}
 C {iopin.sym} -200 -210 0 0 {name=p4 lab=B}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=VREF}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=TAIL}
+C {iopin.sym} -200 -120 0 0 {name=p7 lab=C}
 T {PMOS mirror on the VDD-referred gate GMIR. M1, M2 and M3 are the matched trio
 (common centroid, with dummies in layout), each two L = 10 devices in series:
 the kit's L >= 12 bin has an Early voltage near 45 V, the L = 10 bin above 300 V.
@@ -191,3 +192,44 @@ two of M0's W1.8/L10 in series (L 20 as one), so the
 ratio holds with M0 on the L 10 bin. Half the tail
 with half of Cc keeps gm1/Cc and frees the current
 that the common-gate PK of cr_amp needs} 760 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M5a
+W=10
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -30 0 1 {name=l5as lab=VDD}
+C {lab_pin.sym} 980 0 0 0 {name=l5ag lab=GMIR}
+C {lab_pin.sym} 1020 0 0 1 {name=l5ab lab=VDD}
+C {lab_pin.sym} 1020 30 0 1 {name=l5ad lab=M5M}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 120 0 0 {name=M5b
+W=10
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 90 0 1 {name=l5bs lab=M5M}
+C {lab_pin.sym} 980 120 0 0 {name=l5bg lab=GMIR}
+C {lab_pin.sym} 1020 120 0 1 {name=l5bb lab=VDD}
+C {lab_pin.sym} 1020 150 0 1 {name=l5bd lab=C}
+T {M5a/M5b: Q3's bias, a copy of M1 (0.9 uA into C):
+the same device as M1-M3 so that it sits in their
+common centroid; the branch current, VREF / R3,
+is nearly flat in temperature, so Q3's VEB carries
+the curvature that R4a and R4b take off} 960 170 0 0 0.2 0.2 {}
