@@ -1,7 +1,8 @@
 * Start-up settling, read inside a .control block after the transient. The deck leaves
 * su_vdd, su_vref and su_r1 (the drop across R1) in the transient plot and sets the
 * variable su_final to VREF of a checked working-state DC point at the same conditions.
-* Written so that a missing or NaN value lands in the error branch.
+* Written so that a missing or NaN value lands in the error branch. The working-state bars
+* are those of working.ctl (VREF at least 0.45 V, R1 at least 40 mV).
 let su_vfinal = $su_final
 let su_band = 0.01*su_vfinal
 let su_t = time
@@ -21,7 +22,7 @@ let su_ein = vecmin(su_err*(su_t eq su_tin))
 
 let su_vend = su_vref[su_n - 1]
 let su_r1end = su_r1[su_n - 1]
-let su_ok = (su_vtop ge 1.615)*(su_tvdd lt 1)*(su_tin lt 1)*(abs(su_vend - su_vfinal) le su_band)*(su_r1end ge 0.04)*(su_vfinal ge 0.5)
+let su_ok = (su_vtop ge 1.615)*(su_tvdd lt 1)*(su_tin lt 1)*(abs(su_vend - su_vfinal) le su_band)*(su_r1end ge 0.04)*(su_vfinal ge 0.45)
 if su_ok eq 1
   let su_tset = su_tlast + (su_tin - su_tlast)*su_elast/(su_elast - su_ein)
   let su_dt = su_tset - su_tvdd

@@ -7,7 +7,8 @@ cacheref start-up with an emulated amplifier input error
 * Input error of at least 3 sigma. Sized on the first cut: amplifier offset 0.6 mV and the
 * M1/M2 ratio error e I Z_B (sigma(e) 1.36 % from 100 draws at 0.88 uA, Z_B 160 k, 1.96 mV),
 * 2.05 mV together. The mirror devices are now six times larger (about 0.8 mV) and the lvt
-* load puts the amplifier near 0.76 mV, about 1.1 mV together, so 6 mV is over 5 sigma.
+* load puts the amplifier near 0.76 mV, about 1.1 mV together, so 6 mV was over 5 sigma; the
+* buffered compensation raised the amplifier's sigma to 1.72 mV, so 6 mV is now 3.5 sigma.
 * A positive vos lifts INP over B, so the amplifier reads too much current and leans
 * towards the weak state; a negative one the other way.
 .param vos=6m
@@ -15,11 +16,11 @@ cacheref start-up with an emulated amplifier input error
 * the core of cacheref_core, with vos in series with INP and the loop closed at G;
 * its wiring must follow cacheref_core, since the product has no test switch for this
 .subckt cacheref_os VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xmir VDD G A B VREF TAIL cr_mirror
+xmir VDD G A B VREF TAIL C cr_mirror
 vos BOS B dc {vos}
 xamp BOS A TAIL G VDD VSS cr_amp
-xpnp A EB VSS cr_pnp8
-xres A B EB VREF S4 S3 S2 S1 S0 VSS cr_res
+xpnp A EB C VSS cr_pnp8
+xres A B C EB VREF S4 S3 S2 S1 S0 VSS cr_res
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4 S3 S2 S1 S0 VDD VSS cr_trim
 xsu VREF G B VDD VSS cr_startup
 xfilt VREF VSS cr_filter

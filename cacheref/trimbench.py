@@ -19,7 +19,7 @@ SPAN_C = 105                   # -20 .. 85 C
 TSTEP, TSTOP = 0.1e-6, 400e-6  # s; ramp 10 us, start-up well under 200 us
 SETTLE_FROM = 300e-6           # s; VREF may move at most SETTLE_V after it
 SETTLE_V = 10e-6
-WS_VREF, WS_R1 = 0.50, 0.040   # working state: VREF, drop across R1
+WS_VREF, WS_R1 = 0.45, 0.040   # working state: VREF, drop across R1 (benches/working.ctl)
 REPEAT_V = 1e-6                # first point measured again at the end
 
 DECK = """\

@@ -64,7 +64,7 @@ def test_end_state_settled():
 
 @pytest.mark.parametrize("kwargs, words", [
     ({"move": 1e-4}, "still moves"),
-    ({"final": 0.45}, "working state"),
+    ({"final": 0.44}, "working state"),
     ({"r1": 0.03}, "working state"),
     ({"n": 200}, "ends before"),
 ])

@@ -30,7 +30,7 @@ def test_weak_state_fails(tmp_path):
 
 
 @pytest.mark.parametrize("vref, vb, veb", [
-    (0.49, 0.658, 0.604),   # VREF just under 0.50 V, R1 fine
+    (0.449, 0.658, 0.604),  # VREF just under 0.45 V, R1 fine
     (0.6, 0.640, 0.604),    # VREF fine, 36 mV across R1
     (0.6, 0.604, 0.658),    # R1 drop of the wrong sign
 ])
@@ -39,7 +39,7 @@ def test_each_condition_alone_fails(vref, vb, veb, tmp_path):
 
 
 def test_edges_pass(tmp_path):
-    assert check(0.501, 0.645, 0.604, tmp_path)
+    assert check(0.451, 0.645, 0.604, tmp_path)
 
 
 def test_missing_value_fails(tmp_path):

@@ -11,7 +11,7 @@ C {iopin.sym} -200 -210 0 0 {name=p4 lab=B}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=VREF}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=TAIL}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=C}
-T {PMOS mirror on the VDD-referred gate GMIR. M1, M2 and M3 are the matched trio
+T {PMOS mirror on the VDD-referred gate GMIR. M1, M2, M3 and M5 are the matched set
 (common centroid, with dummies in layout), each two L = 10 devices in series:
 the kit's L >= 12 bin has an Early voltage near 45 V, the L = 10 bin above 300 V.
 W/L 10/20 puts them at gm/I about 8 /V near 0.9 uA (Vov about 0.2 V), which

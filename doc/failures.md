@@ -294,3 +294,47 @@ larger stacks at the full current cost phase margin (38 deg at fast_hot with NR,
 three W12/L20 each; 55 deg at tt with four W13/L20 each and PB, PC at twice the width). The
 design keeps the 1.72 mV: the trim codes of the 20 samples now spread from 2 to 18 (nominal 13)
 at skew_fs_cold and slow_cold, all in range, where they spread from 10 to 17 before.
+
+## Revision B: a small bias for Q3 left most of the curvature
+
+The first sweep of the curvature branch (tt, schematic blocks, a `dc temp` deck over -20..85 C
+with the loop closed and R1 refitted for zero slope at each point) took Q3 as two units and its
+bias M5 at a quarter to half of M1's current, to save supply. The residual curvature stayed at
+10-12 ppm/C against 13.8 for the first-order core. Cause: R4a and R4b carry (VEB1 - VEB3) / R4,
+whose PTAT part then made up a large share of Q3's current, so VEB3 carried a curvature of
+eta - x with x well above zero, not eta. Two units made it worse (VEB3 lower, more current
+through R4). Fix: Q3 one unit like Q1 and M5 a copy of M1, so Q3 runs at about twice Q1's
+current density, R4 carries little, and Q3's current is the mirror's, VREF / R3, nearly flat.
+With R4 = 20 units the residual is 7.0 ppm/C after the slope fit, where a larger M5 (1.5 times
+M1) gives 2-3 ppm/C at a supply the 5 uA limit does not allow.
+
+## Revision B: supply over budget with the first-order resistor values
+
+With R2a and R2b at 51 units, as in revision A, M5's copy of the branch current took the supply
+at tt to 4.4-4.5 uA, which the worst crossing (about 1.2 times tt: ss, low R, 1.62 V, -20 C)
+would take past 5 uA. Fix: every resistor of the core about 1.18 times longer (R2 60 units,
+R1 5.75, R4 20, R3 refitted), so every mirror-derived current, the amplifier's included, falls
+by the same factor: 3.87 uA at tt with M5.
+
+## Revision B: trim range with R3 fixed at 27 units
+
+The first trim run of revision B (20 samples at each corner, schematic blocks, R3 fixed at 27
+units, LSB 1/6 unit) put the nominal part at code 22, where the plan put it, but the samples
+spread from code 18 to above 31 (sigma about 3.9 codes, 2.1 %), centred near code 25, and
+sample 13 lay beyond the top of the range at tt and slow_cold (0.86 % and 0.78 % after trim) and
+failed at fast_hot. The error gain from an input error to VREF is 9.0 against 6.2 in revision A
+(R4 lowers Z_B - Z_A), and the samples' mean lies about three codes above the nominal part.
+
+Fix: R3 fixed at 28 units, one unit (six codes) more, so the nominal part trims to code 16
+and the first run's samples would land at codes 12 to 27.
+
+## Revision B: the working-state bar of 0.50 V at code 0
+
+With R3 at 28 units, the start-up row with a +6 mV input error at code 0 printed no figure
+at tt: the bench's working-state check read VREF 0.495 V with 44.5 mV across R1 and called it
+no working state. Code 0 puts the untrimmed VREF 8.6 % under nominal, and 6 mV at the error
+gain of 9 takes 54 mV more. The weak and dead states reach 0.32 V at most (a `dc` run of the
+macro without cr_startup from several starting points found only the working state at
+-20, 27 and 85 C). Fix: the bar is 0.45 V in benches/working.ctl, benches/startup_measure.ctl
+and the trim bench, with the R1 drop of at least 40 mV unchanged; the tests of the check moved
+their edges with it.
