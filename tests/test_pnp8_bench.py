@@ -22,20 +22,38 @@ def test_ratio_eight_against_four(tmp_path):
     assert figures["dveb_err_uv"] == pytest.approx(1000 * VT_MV * math.log(2), abs=1), text
 
 
+def test_q3_at_twice_the_current(tmp_path):
+    # the cell's Q3 is Q1's twin at 2 uA, the reference's Q3 has twice the IS
+    figures, text = run(tmp_path)
+    assert figures["dveb13_mv"] == pytest.approx(-VT_MV * math.log(2), abs=0.001), text
+    assert figures["dveb13_ref_mv"] == pytest.approx(0, abs=0.001), text
+    assert figures["dveb13_err_uv"] == pytest.approx(-1000 * VT_MV * math.log(2), abs=1), text
+
+
 def test_equal_sides_give_no_error(tmp_path):
-    figures, text = run(tmp_path, (".model d4 d is=4e-15", ".model d4 d is=8e-15"))
+    figures, text = run(tmp_path, (".model d4 d is=4e-15", ".model d4 d is=8e-15"),
+                        ("dr3 rc 0 d2", "dr3 rc 0 d1"))
     assert figures["dveb_err_uv"] == pytest.approx(0, abs=0.01), text
+    assert figures["dveb13_err_uv"] == pytest.approx(0, abs=0.01), text
 
 
-def test_missing_node_fails(tmp_path):
-    # node eb is not in the circuit: no figure, and an error line
-    figures, text = run(tmp_path, ("dq2 eb 0 d8\n", "dq2 ex 0 d8\n"), ("ieb 0 eb dc 1u\n", "ieb 0 ex dc 1u\n"))
+@pytest.mark.parametrize("device, source", [("dq2 eb 0 d8\n", "ieb 0 eb dc 1u\n"),
+                                            ("dq3 ec 0 d1\n", "iec 0 ec dc 2u\n")])
+def test_missing_node_fails(tmp_path, device, source):
+    # the node of the Q2 group or of Q3 is not in the circuit: no figure, and an error line
+    node = device.split()[1]
+    figures, text = run(tmp_path, (device, device.replace(f" {node} ", " ex ")),
+                        (source, source.replace(f" {node} ", " ex ")))
     assert "dveb_err_uv" not in figures
+    assert "dveb13_err_uv" not in figures
     assert re.search(r"(?m)^Error", text), text
 
 
-def test_emitter_fed_through_nothing_fails(tmp_path):
-    # the Q2 group's source drives a bare resistor: the drop is far out of range
-    figures, text = run(tmp_path, ("dq2 eb 0 d8\n", "rq2 eb 0 1meg\n"))
+@pytest.mark.parametrize("device", ["dq2 eb 0 d8\n", "dq3 ec 0 d1\n"])
+def test_emitter_fed_through_nothing_fails(tmp_path, device):
+    # the source drives a bare resistor: the drop is far out of range
+    node = device.split()[1]
+    figures, text = run(tmp_path, (device, f"rq {node} 0 1meg\n"))
     assert "dveb_err_uv" not in figures
+    assert "dveb13_err_uv" not in figures
     assert re.search(r"(?m)^Error: emitter drops out of range", text), text
