@@ -3,27 +3,66 @@
 # Metal1 stubs take each strip end to a metal2 track above (N) or below (S) the row.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cr_res.tcl
 
-# Strip codes: a R2a, b R2b, r R3, 1 R1 series unit, 2 R1 pair, 4 R1 quad,
-# k RS4, j RS3, h RS2, g RS1, f RS0, x dummy.
-# Right half from the centre outward. The left half mirrors it, except the four middle
-# strips that hold the odd units: r a | b j. So R1, R2a + R2b, R3 + RS3 and every other
-# segment share the centre; R2a and R2b alone sit 1/102 strip either side of it.
-# R3 and R1 spread like R2 (same rms distance); abba keeps R2a and R2b alike.
-set body "khggffff4abrbaabbra1abbraabbarabbaarb2baarbbaabrbaabbraa1bbraabbarab4barab"
-set seq "xx[string reverse ar$body]bj${body}xx"
-
-# series: start net, end net, side of the start (a chain runs left to right and turns
-# at each strip); parallel: net on N, net on S
-array set group {
-    a {A VSS N}     b {B VSS N}     r {VREF S4 N}   1 {B N1 N}
-    k {S4 S3 S}     j {S3 S2 S}
-    2 {N1 N2}       4 {EB N2}       h {S2 S1}       g {S0 S1}       f {S0 VSS}
+# Strip codes: a R2a, b R2b, c R4a, d R4b, r R3, 1 R1 series unit, 2 R1 pair, 4 R1 quad,
+# k RS4 series unit, K and L RS4 first and second triple, j RS3 series unit, J RS3 triple,
+# h and H RS2 first and second triple, g RS1 triple, f RS0 sextet, x dummy.
+# Each resistor of scripts/gen_res.py is a chain: the side of its first strip end (N or S),
+# then its nets and codes in turn. A series code is one group a strip; a parallel code, all
+# its strips one group. A chain turns at each group and takes its strips left to right.
+set chains {
+    {R2a N A a VSS}
+    {R2b N B b VSS}
+    {R4a N A c C}
+    {R4b N B d C}
+    {R1  N B 1 N1 2 N2 4 EB}
+    {R3  N VREF r S4}
+    {RS4 S S4 k P1 K P2 L S3}
+    {RS3 S S3 j Q1 J S2}
+    {RS2 S S2 h Q2 H S1}
+    {RS1 S S1 g S0}
+    {RS0 N S0 f VSS}
 }
-# metal2 tracks, the row outward; a code's letter and _ is the chain's joints. R2a, R2b
-# and R3 take track numbers that add up alike over N and S: equal stub lengths per unit.
-set track(N) {{a_* A} b_* {r_* VREF} {1_* B} N1 EB S2 S0 k_*}
-set track(S) {r_* b_* a_* 1_* N2 VSS S4 S3 S1}
-set ports {A B EB VREF S4 S3 S2 S1 S0 VSS}
+set series {a b c d r 1 k j}
+
+# The row: `right` from the centre outward, mirrored on the left with the second triple of
+# RS4 and RS2 (L, H) in place of the first (K, h), and `middle` between the halves, one strip
+# of each code with an odd count. So R2a and R2b (abba), R4a and R4b (cddc), R1, RS4, RS2
+# and RS0 sit on the centre. In the middle, R1's odd unit is on the centre; r and j (R3 and
+# RS3's unit, in series in the VREF chain) one strip either side and J and g (units of the
+# RS3 and RS1 triples) two either side, so the chain VREF-VSS is centred as a whole. R3 alone
+# sits 1/27 strip off, RS3 and RS1 alone 0.6 strip: in units of nominal R3 that is 0.03,
+# 0.03 and 0.01 strip.
+# The segments are next to the middle; R3, R4 and R1 are spread through R2 at its rms
+# distance from the centre. The log prints each resistor's centroid and rms in strips.
+# To change R1 or R4, after scripts/gen_res.py and the counts at the top of
+# benches/res_ratio_measure.ctl (the log then shows the new centroids):
+#   R1 by two series units: add or take one 1 in `right` (it lands on both sides).
+#   R1 by one: for 4 series units take the 1 out of the middle, for 6 move it into `right`;
+#     N1, N2 and EB then change sides: move them between track(N) and track(S).
+#   R4a and R4b by two units each: add cd, or a cddc becomes cd, in `right`.
+#   R4a and R4b by one (odd): the middle becomes "J r cdd 1 ccd j g" (positions -3 +1 +2 for
+#     c, -2 -1 +3 for d: both on the centre) and `right` keeps (R4 - 3) / 2 of each; C then
+#     lands on S. With an even R1 as well, a dummy x takes the centre: "J r cdd x ccd j g".
+set middle "J r 1 j g"
+set right {
+    kKKK hhh J g fff
+    abba cddc abba r cddc r abba r abba r 4 abba 2 r abba 1 abba abba r
+    cddc r abba r abba r abba 4 cddc r abba r r abba 1 abba cddc abba r
+}
+proc mirrored {middle right} {
+    set half [join $right ""]
+    set left [string map {K L L K h H H h} [string reverse $half]]
+    return "xx$left[join $middle ""]${half}xx"
+}
+set seq [mirrored $middle $right]
+
+# metal2 tracks, the row outward; a code's letter and _ is the chain's joints. The series
+# codes of R2a, R2b, R4a, R4b, R3 and R1 take track numbers that add up to 5 over N and S:
+# equal stub lengths per unit. Nets may share a track where their spans stay a pitch apart
+# (the script checks that, and that no net but VSS has strip ends on both sides).
+set track(N) {a_* b_* c_* d_* {r_* VREF} 1_* k_* A B C VSS N2 P2 Q1 Q2 S0}
+set track(S) {1_* r_* d_* c_* b_* a_* N1 EB S4 P1 S3 S2 S1 VSS}
+set ports {A B C EB VREF S4 S3 S2 S1 S0 VSS}
 
 set pitch 1.17 ;# strip pitch of the generator
 set sw 0.5     ;# metal1 stub width
@@ -63,7 +102,7 @@ proc track_of {side name} {
         foreach p $pats { if {[string match $p $name]} { return $t } }
         incr t
     }
-    error "no track for $name"
+    error "no track for $name on $side: add it to track($side)"
 }
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
@@ -71,24 +110,45 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# The net at each strip end
-foreach code [array names group] {
-    lassign $group($code) from to side
-    set n 0
-    set last [expr {[regexp -all $code $seq] - 1}]
-    for {set i 0} {$i < [string length $seq]} {incr i} {
-        if {[string index $seq $i] ne $code} continue
-        if {$side ni {N S}} {
-            set net($i,N) $from
-            set net($i,S) $to
-            continue
+# The net at each strip end, chain by chain; weight(i) is the strip's share of its resistor
+# (1 / n^2 in a group of n), for the centroids
+set centre [expr {([string length $seq] - 1) / 2.0}]
+foreach chain $chains {
+    lassign $chain name side from
+    set sum($name) 0.0
+    set moment($name) 0.0
+    set second($name) 0.0
+    foreach {code to} [lrange $chain 3 end] {
+        set strips [lsearch -all -exact [split $seq ""] $code]
+        if {$strips eq ""} { error "code $code of $name is not in the row" }
+        set groups [expr {$code in $series ? $strips : [list $strips]}]
+        set n 0
+        foreach group $groups {
+            incr n
+            set next [expr {$n == [llength $groups] ? $to : "${code}_$n"}]
+            set other [dict get {N S S N} $side]
+            foreach i $group {
+                set net($i,$side) $from
+                set net($i,$other) $next
+                set w [expr {1.0 / [llength $group] ** 2}]
+                set x [expr {$i - $centre}]
+                set sum($name) [expr {$sum($name) + $w}]
+                set moment($name) [expr {$moment($name) + $w * $x}]
+                set second($name) [expr {$second($name) + $w * $x * $x}]
+            }
+            set from $next
+            set side $other
         }
-        set other [dict get {N S S N} $side]
-        set net($i,$side) [expr {$n == 0 ? $from : "${code}_$n"}]
-        incr n
-        set net($i,$other) [expr {$n > $last ? $to : "${code}_$n"}]
-        set side $other
     }
+    puts [format "cr_res: %-3s %6.3f units, centroid %+.3f strips, rms %.2f" $name $sum($name) \
+        [expr {$moment($name) / $sum($name)}] [expr {sqrt($second($name) / $sum($name))}]]
+}
+for {set i 0} {$i < [string length $seq]} {incr i} {
+    if {[string index $seq $i] eq "x"} {
+        set net($i,N) VSS
+        set net($i,S) VSS
+    }
+    if {![info exists net($i,N)]} { error "strip $i ([string index $seq $i]) is in no chain" }
 }
 
 # Stubs and vias; each net's track spans its vias
@@ -110,36 +170,52 @@ foreach key [array names net] {
         set span($k) [list $x $x]
     }
 }
-# VSS reaches the ring's metal on both sides
-set tv [track_of S VSS]
-set span(VSS,S,$tv) [list $ringl $ringr]
-foreach x [list $ringl $ringr] {
-    set y [ytrack S $tv]
-    rect m1 [expr {$x - $sw / 2}] [expr {$lly + 1}] [expr {$x + $sw / 2}] [expr {$y - $tw / 2 - 0.1}]
-    via $x $y
+# VSS reaches the ring's metal at both ends, on both sides
+foreach side {N S} {
+    set t [track_of $side VSS]
+    set y [ytrack $side $t]
+    set span(VSS,$side,$t) [list $ringl $ringr]
+    foreach x [list $ringl $ringr] {
+        if {$side eq "N"} {
+            rect m1 [expr {$x - $sw / 2}] [expr {$ury - 1}] [expr {$x + $sw / 2}] [expr {$y + $tw / 2 + 0.1}]
+        } else {
+            rect m1 [expr {$x - $sw / 2}] [expr {$lly + 1}] [expr {$x + $sw / 2}] [expr {$y - $tw / 2 - 0.1}]
+        }
+        via $x $y
+    }
 }
+# Only one side for every other net, and no two nets' spans on one track may meet
 foreach k [array names span] {
+    lassign [split $k ,] name side t
+    if {$name ne "VSS" && [info exists sides($name)] && $sides($name) ne $side} {
+        error "$name has strip ends on both sides: start a chain on the other side"
+    }
+    set sides($name) $side
+    lappend ontrack($side,$t) [concat $span($k) [list $name]]
+}
+foreach st [array names ontrack] {
+    set end ""
+    foreach s [lsort -real -index 0 $ontrack($st)] {
+        lassign $s a b name
+        if {$end ne "" && $a - $end < $pitch - 0.01} { error "track $st: $last and $name meet" }
+        if {$end eq "" || $b > $end} { set end $b; set last $name }
+    }
+}
+foreach k [lsort [array names span]] {
     lassign [split $k ,] name side t
     lassign $span($k) a b
     set y [ytrack $side $t]
     rect m2 [expr {$a - $sw / 2 - 0.1}] [expr {$y - $tw / 2}] [expr {$b + $sw / 2 + 0.1}] [expr {$y + $tw / 2}]
-    if {$name in $ports} {
+    if {$name in $ports && ![info exists labelled($name)]} {
         box values [expr {$a - 0.1}]um [expr {$y - 0.1}]um [expr {$a + 0.1}]um [expr {$y + 0.1}]um
         label $name c m2
         port make [expr {[lsearch $ports $name] + 1}]
-    }
-}
-
-# Dummies: both ends of the two outer strips on each side onto the ring's metal
-foreach {x1 x2} [list $ringl [expr {$x0 + $pitch + 0.295}] \
-                     $ringr [expr {$x0 + ([string length $seq] - 2) * $pitch - 0.295}]] {
-    foreach pad [list $padn $pads] {
-        rect m1 $x1 [expr {$pad - 0.5}] $x2 [expr {$pad + 0.5}]
+        set labelled($name) 1
     }
 }
 
 select top cell
-puts "cr_res: [llength [array names net]] strip ends, area [box values]"
+puts "cr_res: [string length $seq] strips, [llength [array names net]] strip ends, area [box values]"
 file mkdir build/layout
 gds write build/layout/cr_res.gds
 quit -noprompt
