@@ -95,9 +95,10 @@ set y4 [expr {4 * $pitch + $mid}]
 pin EA metal2 [expr {$xa - $h}] [expr {$y2 - $h}] [expr {$xa + $h}] $top
 pin EB metal2 [expr {$x1 - $h}] $y3 [expr {$x1 + $h}] $top
 pin EC metal2 [expr {$x2 - $h}] [expr {$y4 - $h}] [expr {$x2 + $h}] $top
-# VSS: metal1 on the top collector ring
+# VSS: metal1 on the top collector ring, labelled at its left end, clear of EB, EC and EA
 rect viali 0.4 [expr {$top - 0.45}] [expr {$top - 0.4}] [expr {$top - 0.25}]
-pin VSS metal1 0.3 [expr {$top - 0.5}] [expr {$top - 0.3}] [expr {$top - 0.2}]
+rect metal1 0.3 [expr {$top - 0.5}] [expr {$top - 0.3}] [expr {$top - 0.2}]
+pin VSS metal1 0.3 [expr {$top - 0.5}] 4.0 [expr {$top - 0.2}]
 
 file mkdir build/layout
 gds write build/layout/cr_pnp8.gds
