@@ -5,7 +5,8 @@
 
 # Strip codes: a R2a, b R2b, c R4a, d R4b, r R3, 1 R1 series unit, 2 R1 pair, 4 R1 quad,
 # k RS4 series unit, K and L RS4 first and second triple, j RS3 series unit, J RS3 triple,
-# h and H RS2 first and second triple, g RS1 triple, f RS0 sextet, x dummy.
+# h and H RS2 first and second triple, g RS1 triple, f RS0 sextet, e R3's triple (its 1/3
+# unit), x dummy.
 # Each resistor of scripts/gen_res.py is a chain: the side of its first strip end (N or S),
 # then its nets and codes in turn. A series code is one group a strip; a parallel code, all
 # its strips one group. A chain turns at each group and takes its strips left to right.
@@ -15,7 +16,7 @@ set chains {
     {R4a N A c C}
     {R4b N B d C}
     {R1  N B 1 N1 2 N2 4 EB}
-    {R3  N VREF r S4}
+    {R3  N VREF r R3P e S4}
     {RS4 S S4 k P1 K P2 L S3}
     {RS3 S S3 j Q1 J S2}
     {RS2 S S2 h Q2 H S1}
@@ -27,11 +28,11 @@ set series {a b c d r 1 k j}
 # The row: `right` from the centre outward, mirrored on the left with the second triple of
 # RS4 and RS2 (L, H) in place of the first (K, h), and `middle` between the halves, one strip
 # of each code with an odd count. So R2a and R2b (abba), R4a and R4b (cddc), R1, RS4, RS2
-# and RS0 sit on the centre. In the middle, R1's odd unit is on the centre; r and j (R3 and
-# RS3's unit, in series in the VREF chain) one strip either side and J and g (units of the
-# RS3 and RS1 triples) two either side, so the chain VREF-VSS is centred as a whole. R3 alone
-# sits 1/27 strip off, RS3 and RS1 alone 0.6 strip: in units of nominal R3 that is 0.03,
-# 0.03 and 0.01 strip.
+# and RS0 sit on the centre. In the middle, R1's odd unit is on the centre; e (R3's 1/3-unit
+# triple) and j (RS3's unit, in series in the VREF chain) one strip either side and J and g
+# (units of the RS3 and RS1 triples) two either side, so the chain VREF-VSS is centred as a
+# whole. R3 alone sits 0.004 strip off, RS3 and RS1 alone 0.6 strip: in units of nominal R3
+# that is under 0.01, 0.03 and 0.01 strip.
 # The segments are next to the middle; R3, R4 and R1 are spread through R2 at its rms
 # distance from the centre. The log prints each resistor's centroid and rms in strips.
 # To change R1 or R4, after scripts/gen_res.py and the counts at the top of
@@ -43,10 +44,10 @@ set series {a b c d r 1 k j}
 #   R4a and R4b by one (odd): the middle becomes "J r cdd 1 ccd j g" (positions -3 +1 +2 for
 #     c, -2 -1 +3 for d: both on the centre) and `right` keeps (R4 - 3) / 2 of each; C then
 #     lands on S. With an even R1 as well, a dummy x takes the centre: "J r cdd x ccd j g".
-set middle "J r 1 j g"
+set middle "J e 1 j g"
 set right {
-    kKKK hhh J g fff
-    abba cddc abba r cddc r abba r abba r 4 abba 2 r abba 1 abba abba r
+    e kKKK hhh J g fff
+    abba cddc abba r cddc r abba r abba r 4 abba 2 r r abba 1 abba abba r
     cddc r abba r abba r abba 4 cddc r abba r r abba 1 abba cddc abba r
 }
 proc mirrored {middle right} {
@@ -60,7 +61,7 @@ set seq [mirrored $middle $right]
 # codes of R2a, R2b, R4a, R4b, R3 and R1 take track numbers that add up to 5 over N and S:
 # equal stub lengths per unit. Nets may share a track where their spans stay a pitch apart
 # (the script checks that, and that no net but VSS has strip ends on both sides).
-set track(N) {a_* b_* c_* d_* {r_* VREF} 1_* k_* A B C VSS N2 P2 Q1 Q2 S0}
+set track(N) {a_* b_* c_* d_* {r_* VREF} 1_* k_* A B C VSS N2 P2 Q1 Q2 S0 R3P}
 set track(S) {1_* r_* d_* c_* b_* a_* N1 EB S4 P1 S3 S2 S1 VSS}
 set ports {A B C EB VREF S4 S3 S2 S1 S0 VSS}
 

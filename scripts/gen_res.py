@@ -18,7 +18,7 @@ RESISTORS = [
     ("R2b", "B", "VSS", [1] * 60, "R2b = 60 units, matched to R2a"),
     ("R4a", "A", "C", [1] * 20, "R4a = 20 units: (VEB1 - VEB3) / R4a takes VEB1's curvature off A"),
     ("R4b", "B", "C", [1] * 20, "R4b = 20 units, matched to R4a, the same off B"),
-    ("R3", "VREF", "S4", [1] * 28, "R3 fixed = 28 units: the nominal part trims near code 16"),
+    ("R3", "VREF", "S4", [1] * 28 + [3], "R3 fixed = 28 1/3 units: the nominal part trims near code 14, the samples centre near 17"),
     ("RS4", "S4", "S3", [1, 1, 3, 3], "segment 4: 8/3 unit, 16 LSB"),
     ("RS3", "S3", "S2", [1, 3], "segment 3: 4/3 unit, 8 LSB"),
     ("RS2", "S2", "S1", [3, 3], "segment 2: 2/3 unit, 4 LSB"),
