@@ -6,7 +6,7 @@
 * The schematic's unit counts (scripts/gen_res.py); the segments are 16, 8, 4, 2, 1 LSB.
 let n_r1 = 5.75
 let n_r2 = 60
-let n_r4 = 20
+let n_r4 = 21
 let n_r3 = 28 + 1/3
 let n_lsb = 1/6
 let n_r3nom = n_r3 + 14*n_lsb

@@ -16,7 +16,8 @@ VDD_TRIM = 1.8                 # V, tester supply whatever the corner
 VDD_CHECK = (1.62, 1.8, 1.98)  # V, after trim, plus the corner's vdd
 TEMPS = (-20, -5, 10, 25, 40, 55, 70, 85)   # C, plus 27 at the corner's vdd
 SPAN_C = 105                   # -20 .. 85 C
-TSTEP, TSTOP = 0.1e-6, 400e-6  # s; ramp 10 us, start-up well under 200 us
+TSTEP, TSTOP = 0.5e-6, 400e-6  # s; ramp 10 us, start-up well under 200 us; a step of 0.5 us
+                               # gives the 0.1 us step's VREF to 0.1 uV at every point, in half the time
 SETTLE_FROM = 300e-6           # s; VREF may move at most SETTLE_V after it
 SETTLE_V = 10e-6
 WS_VREF, WS_R1 = 0.45, 0.040   # working state: VREF, drop across R1 (benches/working.ctl)

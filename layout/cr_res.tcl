@@ -28,27 +28,30 @@ set series {a b c d r 1 k j}
 # The row: `right` from the centre outward, mirrored on the left with the second triple of
 # RS4 and RS2 (L, H) in place of the first (K, h), and `middle` between the halves, one strip
 # of each code with an odd count. So R2a and R2b (abba), R4a and R4b (cddc), R1, RS4, RS2
-# and RS0 sit on the centre. In the middle, R1's odd unit is on the centre; e (R3's 1/3-unit
-# triple) and j (RS3's unit, in series in the VREF chain) one strip either side and J and g
-# (units of the RS3 and RS1 triples) two either side, so the chain VREF-VSS is centred as a
-# whole. R3 alone sits 0.004 strip off, RS3 and RS1 alone 0.6 strip: in units of nominal R3
-# that is under 0.01, 0.03 and 0.01 strip.
-# The segments are next to the middle; R3, R4 and R1 are spread through R2 at its rms
-# distance from the centre. The log prints each resistor's centroid and rms in strips.
+# and RS0 sit on the centre. In the middle, R1's odd unit is on the centre, R4a's and R4b's
+# odd three (cdd 1 ccd: c at -3 +1 +2, d at -2 -1 +3) centred around it; e (R3's 1/3-unit
+# triple) and j (RS3's unit, in series in the VREF chain) four strips either side and J and g
+# (units of the RS3 and RS1 triples) five either side, so the chain VREF-VSS is centred as a
+# whole. R3 alone sits 0.016 strip off, RS3 and RS1 alone 2.6 and 1.7 strips: in units of
+# nominal R3 that is under 0.02, 0.11 and 0.02 strip.
+# The segments are next to the middle; R3 and R1 are spread through R2 at its rms (73 strips),
+# R4 a little closer (65: 100 ppm of R4/R2 moves VREF by 2 uV, signoff/cr_res.toml);
+# the log prints each resistor's centroid and rms in strips.
 # To change R1 or R4, after scripts/gen_res.py and the counts at the top of
 # benches/res_ratio_measure.ctl (the log then shows the new centroids):
 #   R1 by two series units: add or take one 1 in `right` (it lands on both sides).
 #   R1 by one: for 4 series units take the 1 out of the middle, for 6 move it into `right`;
 #     N1, N2 and EB then change sides: move them between track(N) and track(S).
 #   R4a and R4b by two units each: add cd, or a cddc becomes cd, in `right`.
-#   R4a and R4b by one (odd): the middle becomes "J r cdd 1 ccd j g" (positions -3 +1 +2 for
-#     c, -2 -1 +3 for d: both on the centre) and `right` keeps (R4 - 3) / 2 of each; C then
-#     lands on S. With an even R1 as well, a dummy x takes the centre: "J r cdd x ccd j g".
-set middle "J e 1 j g"
+#   R4a and R4b by one: today's odd count (21) has cdd and ccd in the middle and `right`
+#     keeps (R4 - 3) / 2 of each, with C on S; for an even count take them out of the middle
+#     ("J e 1 j g"), keep R4 / 2 of each in `right` and move C to track(N). With an even R1
+#     and an odd R4, a dummy x takes the centre: "J e cdd x ccd j g".
+set middle "J e cdd 1 ccd j g"
 set right {
     e kKKK hhh J g fff
     abba cddc abba r cddc r abba r abba r 4 abba 2 r r abba 1 abba abba r
-    cddc r abba r abba r abba 4 cddc r abba r r abba 1 abba cddc abba r
+    cddc r abba r abba r abba 4 cd r abba r r abba 1 abba cddc abba r
 }
 proc mirrored {middle right} {
     set half [join $right ""]
@@ -61,8 +64,8 @@ set seq [mirrored $middle $right]
 # codes of R2a, R2b, R4a, R4b, R3 and R1 take track numbers that add up to 5 over N and S:
 # equal stub lengths per unit. Nets may share a track where their spans stay a pitch apart
 # (the script checks that, and that no net but VSS has strip ends on both sides).
-set track(N) {a_* b_* c_* d_* {r_* VREF} 1_* k_* A B C VSS N2 P2 Q1 Q2 S0 R3P}
-set track(S) {1_* r_* d_* c_* b_* a_* N1 EB S4 P1 S3 S2 S1 VSS}
+set track(N) {a_* b_* c_* d_* {r_* VREF} 1_* k_* A B VSS N2 P2 Q1 Q2 S0 R3P}
+set track(S) {1_* r_* d_* c_* b_* a_* N1 EB S4 P1 S3 S2 S1 VSS C}
 set ports {A B C EB VREF S4 S3 S2 S1 S0 VSS}
 
 set pitch 1.17 ;# strip pitch of the generator

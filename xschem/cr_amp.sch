@@ -452,15 +452,15 @@ C {lab_pin.sym} 1320 230 0 1 {name=lpds lab=VDD}
 C {lab_pin.sym} 1280 260 0 0 {name=lpdg lab=K}
 C {lab_pin.sym} 1320 260 0 1 {name=lpdb lab=VDD}
 C {lab_pin.sym} 1320 290 0 1 {name=lpdd lab=K}
-T {PD: PK's gate bias, a diode from VDD at about 5 nA;
+T {PD: PK's gate bias, a diode from VDD at about 8 nA;
 regular and W1/L20, so that its VSG exceeds PK's
 by 0.37-0.5 V, PC1 and PC2's headroom. At power-up K
-sits near VDD and ND pulls it down at about 13 mV/us:
-a soft start of the buffer. A faster K (more current,
+sits near VDD and ND pulls it down: a soft start of
+the buffer. A much faster K (1.5 times this current,
 a smaller PK, or a clamp to GAMP) let the loop fall
 into a relaxation cycle after the start-up's kick} 1260 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 400 0 0 {name=ND0
-W=1
+W=2
 L=20
 nf=1
 mult=1
@@ -478,7 +478,7 @@ C {lab_pin.sym} 1540 400 0 0 {name=lnd0g lab=R}
 C {lab_pin.sym} 1580 400 0 1 {name=lnd0b lab=VSS}
 C {lab_pin.sym} 1580 430 0 1 {name=lnd0s lab=KD1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 520 0 0 {name=ND1
-W=1
+W=2
 L=20
 nf=1
 mult=1
@@ -496,7 +496,7 @@ C {lab_pin.sym} 1540 520 0 0 {name=lnd1g lab=R}
 C {lab_pin.sym} 1580 520 0 1 {name=lnd1b lab=VSS}
 C {lab_pin.sym} 1580 550 0 1 {name=lnd1s lab=KD2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 640 0 0 {name=ND2
-W=1
+W=2
 L=20
 nf=1
 mult=1
@@ -513,7 +513,10 @@ C {lab_pin.sym} 1580 610 0 1 {name=lnd2d lab=KD2}
 C {lab_pin.sym} 1540 640 0 0 {name=lnd2g lab=R}
 C {lab_pin.sym} 1580 640 0 1 {name=lnd2b lab=VSS}
 C {lab_pin.sym} 1580 670 0 1 {name=lnd2s lab=VSS}
-T {ND0-ND2: three W1/L20 in series on NR's gate sink PD's
-current, about 1/14 of NR's. The stack's output resistance
+T {ND0-ND2: three W2/L20 in series on NR's gate sink PD's
+current, about 1/7 of NR's. The stack's output resistance
 holds that current, and so K, as VDD moves (a single
-device left K 1 % off VDD's step, and S with it)} 1520 690 0 0 0.2 0.2 {}
+device left K 1 % off VDD's step, and S with it). W2, not
+W1: K settles after a ramp in about half the time (start-up
+131 us worst, 190 at W1); at W3 the buffer cut off during
+start-up at skew_sf_hot} 1520 690 0 0 0.2 0.2 {}
