@@ -14,18 +14,22 @@ DECK = """\
 
 vdd vdd 0 dc 1.8
 
-* cr_pnp8: both emitters at one swept level, each through its own meter
-xpnp pea peb 0 cr_pnp8
+* cr_pnp8: the three emitters (Q1, the eight Q2, Q3) at one swept level, each through its
+* own meter
+xpnp pea peb pec 0 cr_pnp8
 vpnp pe 0 dc 0.6 ac 0
 vpea pe pea dc 0
 vpeb pe peb dc 0
+vpec pe pec dc 0
 hpea hpeao 0 vpea 1e9
 hpeb hpebo 0 vpeb 1e9
+hpec hpeco 0 vpec 1e9
 
-* cr_res: every node held
-xres ra rb reb rv rs4 rs3 rs2 rs1 rs0 0 cr_res
+* cr_res: every node held, C too
+xres ra rb rc reb rv rs4 rs3 rs2 rs1 rs0 0 cr_res
 vra ra 0 dc 0.6
 vrb rb 0 dc 0.6
+vrc rc 0 dc 0.62
 vreb reb 0 dc 0.55
 vrv rv 0 dc 0.6
 vrs4 rs4 0 dc 0.05
@@ -49,18 +53,20 @@ rts2 ts2 ts1 13k
 rts1 ts1 ts0 6.7k
 rts0 ts0 0 3.3k
 
-* cr_mirror: the gate held (vmg carries M0's diode current), the drains of M1, M2, M3 at one
-* level through their own meters, TAIL at the amplifier's tail level
-xmir vdd mg m1d m2d m3d mt cr_mirror
+* cr_mirror: the gate held (vmg carries M0's diode current), the drains of M1, M2, M3 and M5
+* at one level through their own meters, TAIL at the amplifier's tail level
+xmir vdd mg m1d m2d m3d mt m5d cr_mirror
 vmg mg 0 dc 0.5 ac 0
 vmd md 0 dc 0.6
 vm1 m1d md dc 0
 vm2 m2d md dc 0
 vm3 m3d md dc 0
+vm5 m5d md dc 0
 vmt mt 0 dc 1.0
 hm1 hm1o 0 vm1 1e9
 hm2 hm2o 0 vm2 1e9
 hm3 hm3o 0 vm3 1e9
+hm5 hm5o 0 vm5 1e9
 
 * cr_amp as the core loads it: INN at V_A, INP an offset above it, TAIL fed with M4's current,
 * GAMP held at the mirror gate's level (vag carries stage 2's current)
@@ -74,7 +80,10 @@ hag hago 0 vag 1e9
 """
 
 PNP_SWEEP = (0.20, 0.95, 0.001)      # V, both emitters
-MIRROR_SWEEP = (0.10, 1.30, 0.005)   # V, the drains of M1..M3
+MIRROR_SWEEP = (0.10, 1.30, 0.005)   # V, the drains of M1, M2, M3, M5
+MIRROR_BRANCHES = (1, 2, 3, 5)
+R4_MIN_DROP = 1e-3                   # V, A or B to C: less reads R4 from too small a current
+BALANCE = 1e-3                       # relative, C's current against R4a's and R4b's
 OFFSET_COARSE = (-10e-3, 10e-3, 1e-3)   # V, INP - INN; then 10 uV steps across the crossing
 OFFSET_FINE = 10e-6
 GATE_TOL = 1e-7                      # relative, M1's current against the core's
@@ -91,6 +100,7 @@ class Levels:
     v_a: float
     v_b: float
     v_eb: float
+    v_c: float
     vref: float
     i_a: float
     i_3: float
@@ -106,27 +116,44 @@ def _number(value, what):
     return float(value)
 
 
-def resistors(levels, amps):
-    """R2a, R2b, R1, R3fix and the segments (bits 0..4) from cr_res with every node held.
+RES_NODES = ("a", "b", "c", "eb", "vref", "s4", "s3", "s2", "s1", "s0")
 
-    levels: the held node voltages (a, b, eb, vref, s4..s0); amps: the current that each
-    source drives into its node.
+
+def resistors(levels, amps, c_at_a, c_at_b):
+    """R2a, R2b, R4a, R4b, R1, R3fix and the segments (bits 0..4) from cr_res, every node held.
+
+    levels: the held node voltages (a, b, c, eb, vref, s4..s0); amps: the current that each
+    source drives into its node; c_at_a and c_at_b: the same with C held at A's level, where
+    R4a carries nothing and A takes V_A / R2a, and at B's level, where B less EB takes
+    V_B / R2b. Each resistor thus reads at its own levels in the core. C's current at the
+    core's levels must balance what R4a and R4b carry.
     """
-    v = {k: _number(levels.get(k), f"cr_res level {k}") for k in
-         ("a", "b", "eb", "vref", "s4", "s3", "s2", "s1", "s0")}
-    i = {k: _number(amps.get(k), f"cr_res current {k}") for k in v}
+    v = {k: _number(levels.get(k), f"cr_res level {k}") for k in RES_NODES}
+    i = {k: _number(amps.get(k), f"cr_res current {k}") for k in RES_NODES}
+    at_a = _number(c_at_a.get("a"), "cr_res current a with C at A")
+    at_b = _number(c_at_b.get("b"), "cr_res current b with C at B") \
+        + _number(c_at_b.get("eb"), "cr_res current eb with C at B")
     into_r1 = -i["eb"]                # EB meets only R1 in cr_res
+    ohms = {"r1": _ohms(v["b"] - v["eb"], into_r1, "r1"),
+            "r2a": _ohms(v["a"], at_a, "r2a"),
+            "r2b": _ohms(v["b"], at_b, "r2b")}
+    i_r4a = i["a"] - v["a"] / ohms["r2a"]
+    i_r4b = i["b"] - into_r1 - v["b"] / ohms["r2b"]
+    for name, top, current in (("r4a", "a", i_r4a), ("r4b", "b", i_r4b)):
+        drop = v[top] - v["c"]
+        if not abs(drop) >= R4_MIN_DROP:
+            raise BlockError(f"cr_res {name}: {top.upper()} and C held {1e3 * drop:.3g} mV apart, "
+                             f"less than {1e3 * R4_MIN_DROP:g} mV")
+        ohms[name] = _ohms(abs(drop), current if drop > 0 else -current, name)
+    if abs(i["c"] + i_r4a + i_r4b) > BALANCE * (abs(i_r4a) + abs(i_r4b)):
+        raise BlockError(f"cr_res: C takes {i['c']:.4g} A, but R4a and R4b bring "
+                         f"{i_r4a + i_r4b:.4g} A")
     chain = [("vref", "s4", i["vref"])]
     flow = i["vref"]
     below = ["s4", "s3", "s2", "s1", "s0"]
     for upper, lower in zip(below, below[1:] + ["vss"]):
         flow += i[upper]
         chain.append((upper, lower, flow))
-    out = {"r2a": (v["a"], i["a"]), "r2b": (v["b"], i["b"] - into_r1),
-           "r1": (v["b"] - v["eb"], into_r1)}
-    ohms = {}
-    for name, (drop, current) in out.items():
-        ohms[name] = _ohms(drop, current, name)
     values = []
     for upper, lower, current in chain:
         drop = v[upper] - (0.0 if lower == "vss" else v[lower])
@@ -209,28 +236,35 @@ class BlockRuns:
         return self.ng.vector(name)[0]
 
     def pnp(self, temp):
-        """Q1 and the eight Q2 of cr_pnp8: emitter current against emitter voltage."""
+        """Q1, the eight Q2 and Q3 of cr_pnp8: emitter current against emitter voltage."""
         if temp not in self._pnp:
             self.ng.command(f"option temp={temp}")
             self.ng.command(f"dc vpnp {_steps(*PNP_SWEEP)}")
             volts = self.ng.vector("v(pe)")
-            self._pnp[temp] = (Junction(volts, self.ng.vector("i(vpea)"), f"Q1 at {temp} C"),
-                               Junction(volts, self.ng.vector("i(vpeb)"), f"Q2 at {temp} C"))
+            self._pnp[temp] = tuple(
+                Junction(volts, self.ng.vector(f"i(vpe{e})"), f"{name} at {temp} C")
+                for e, name in (("a", "Q1"), ("b", "Q2"), ("c", "Q3")))
         return self._pnp[temp]
 
     def resistors(self, temp, levels):
-        held = {"a": levels.v_a, "b": levels.v_b, "eb": levels.v_eb, "vref": levels.vref,
-                "s4": levels.nodes[4], "s3": levels.nodes[3], "s2": levels.nodes[2],
-                "s1": levels.nodes[1], "s0": levels.nodes[0]}
-        sources = {"a": "vra", "b": "vrb", "eb": "vreb", "vref": "vrv", "s4": "vrs4",
-                   "s3": "vrs3", "s2": "vrs2", "s1": "vrs1", "s0": "vrs0"}
+        held = {"a": levels.v_a, "b": levels.v_b, "c": levels.v_c, "eb": levels.v_eb,
+                "vref": levels.vref, "s4": levels.nodes[4], "s3": levels.nodes[3],
+                "s2": levels.nodes[2], "s1": levels.nodes[1], "s0": levels.nodes[0]}
+        sources = {"a": "vra", "b": "vrb", "c": "vrc", "eb": "vreb", "vref": "vrv",
+                   "s4": "vrs4", "s3": "vrs3", "s2": "vrs2", "s1": "vrs1", "s0": "vrs0"}
         self.ng.command(f"option temp={temp}")
         for node, source in sources.items():
             self.ng.command(f"alter {source} dc={held[node]!r}")
-        self._op()
-        # a source's branch current flows into its + node from outside: the negative of what it drives
-        amps = {node: -self._value(f"i({source})") for node, source in sources.items()}
-        return resistors(held, amps)
+
+        def amps(v_c):
+            self.ng.command(f"alter vrc dc={v_c!r}")
+            self._op()
+            # a source's branch current flows into its + node from outside: the negative of
+            # what it drives
+            return {node: -self._value(f"i({source})") for node, source in sources.items()}
+
+        c_at_a, c_at_b = amps(levels.v_a), amps(levels.v_b)
+        return resistors(held, amps(levels.v_c), c_at_a, c_at_b)
 
     def switches(self, temp, vdd, code, i_3, segments):
         self._at(temp, vdd)
@@ -273,7 +307,7 @@ class BlockRuns:
         drain = self.ng.vector("v(md)")
         vsd = [vdd - v for v in reversed(drain)]
         curves = tuple(Curve(vsd, list(reversed(self.ng.vector(f"i(vm{k})"))),
-                             f"I{k} of cr_mirror at {temp} C") for k in (1, 2, 3))
+                             f"I{k} of cr_mirror at {temp} C") for k in MIRROR_BRANCHES)
         return curves, {"v_g": g1, "i_m0": i_m0, "i_m4": i_m4}
 
     def offset(self, temp, vdd, v_a, v_g, i_m0, i_m4):
@@ -295,16 +329,19 @@ class BlockRuns:
         sink = [-i for i in self.ng.vector("i(vag)")]
         return vos, sink, self.ng.vector("v(at)")
 
-    def pnp_noise(self, temp, v_a, v_eb):
-        """Emitter current densities of Q1 and of the eight Q2 at FREQ (A/rtHz), emitters held."""
+    def pnp_noise(self, temp, v_a, v_eb, v_c):
+        """Emitter current densities of Q1, of the eight Q2 and of Q3 at FREQ (A/rtHz),
+        emitters held at V_A, V_EB and V_C."""
         self.ng.command(f"option temp={temp}")
         self.ng.command(f"alter vpnp dc={v_a!r}")
         self.ng.command(f"alter vpeb dc={v_a - v_eb!r}")
+        self.ng.command(f"alter vpec dc={v_a - v_c!r}")
         try:
             return tuple(self._noise(f"v({out})", "vpnp", "onoise_spectrum") / 1e9
-                         for out in ("hpeao", "hpebo"))
+                         for out in ("hpeao", "hpebo", "hpeco"))
         finally:
             self.ng.command("alter vpeb dc=0")
+            self.ng.command("alter vpec dc=0")
 
     def amp_noise(self, temp, vdd, v_a, v_g, i_m4, vos):
         """cr_amp's input-referred density at FREQ (V/rtHz), at the core's levels."""
@@ -316,12 +353,13 @@ class BlockRuns:
         return self._noise("v(hago)", "vaos", "inoise_spectrum")
 
     def mirror_noise(self, temp, vdd, v_g, v_a, v_tail):
-        """Drain current densities of M1, M2, M3 at FREQ (A/rtHz) with the gate held."""
+        """Drain current densities of M1, M2, M3, M5 at FREQ (A/rtHz) with the gate held."""
         self._at(temp, vdd)
         self.ng.command(f"alter vmg dc={v_g!r}")
         self.ng.command(f"alter vmd dc={v_a!r}")
         self.ng.command(f"alter vmt dc={v_tail!r}")
-        return tuple(self._noise(f"v(hm{k}o)", "vmg", "onoise_spectrum") / 1e9 for k in (1, 2, 3))
+        return tuple(self._noise(f"v(hm{k}o)", "vmg", "onoise_spectrum") / 1e9
+                     for k in MIRROR_BRANCHES)
 
     def _noise(self, output, source, vector):
         before = self.ng.plot()

@@ -14,7 +14,8 @@ from cacheref.trimbench import (BenchError, CircuitFailure, Sample, T_TRIM, TEMP
 # The macro's deck is the trim bench's, saving the nodes that the model is compared on
 SAVED = ".save v(vref) v(xdut.xcore.b) v(xdut.xcore.eb)"
 NODES = {"v_a": "v(xdut.xcore.a)", "v_b": "v(xdut.xcore.b)", "v_eb": "v(xdut.xcore.eb)",
-         "v_g": "v(xdut.g)", "v_tail": "v(xdut.xcore.tail)", "vref": "v(vref)"}
+         "v_c": "v(xdut.xcore.c)", "v_g": "v(xdut.g)", "v_tail": "v(xdut.xcore.tail)",
+         "vref": "v(vref)"}
 
 # The tester's meter of the trim bench's deck, on VREF while trimming
 METER = model.Load(ohms=5e9, amps=0.1e-9)
@@ -57,22 +58,22 @@ class ModelBuild:
 
     def _build(self, temp, vdd, code, load, start):
         runs = self.runs
-        q1, q2 = runs.pnp(temp)
-        levels = start or self._first_levels(temp, vdd, code, q1, q2)
+        q1, q2, q3 = runs.pnp(temp)
+        levels = start or self._first_levels(temp, vdd, code, q1, q2, q3)
         v_gate = self.v_gate.get((temp, vdd), vdd - 1.2)
         last = None
         for _ in range(PASSES):
             res = runs.resistors(temp, levels)
             switches, _ = runs.switches(temp, vdd, code, levels.i_3, res["segments"])
-            (i1, i2, i3), mirror = runs.mirror(temp, vdd, levels.v_a, levels.i_a,
-                                               levels.v_tail, v_gate)
+            (i1, i2, i3, i5), mirror = runs.mirror(temp, vdd, levels.v_a, levels.i_a,
+                                                   levels.v_tail, v_gate)
             v_gate = mirror["v_g"]
             vos, v_tail = runs.offset(temp, vdd, levels.v_a, v_gate, mirror["i_m0"],
                                       mirror["i_m4"])
-            b = Blocks(temp=temp, vdd=vdd, code=code, q1=q1, q2=q2, r2a=res["r2a"],
-                       r2b=res["r2b"], r1=res["r1"], r3fix=res["r3fix"],
-                       segments=res["segments"], switches=switches, i1=i1, i2=i2, i3=i3,
-                       vos=vos, extra={**mirror, "v_tail": v_tail})
+            b = Blocks(temp=temp, vdd=vdd, code=code, q1=q1, q2=q2, q3=q3, r2a=res["r2a"],
+                       r2b=res["r2b"], r4a=res["r4a"], r4b=res["r4b"], r1=res["r1"],
+                       r3fix=res["r3fix"], segments=res["segments"], switches=switches,
+                       i1=i1, i2=i2, i3=i3, i5=i5, vos=vos, extra={**mirror, "v_tail": v_tail})
             core = model.solve(b, load)
             levels = core_levels(b, core, v_tail)
             now = (core.v_a, vos, core.vref)
@@ -83,16 +84,17 @@ class ModelBuild:
         raise ModelError(f"{temp} C, {vdd} V, code {code}: the levels still move after "
                          f"{PASSES} passes of block runs")
 
-    def _first_levels(self, temp, vdd, code, q1, q2):
+    def _first_levels(self, temp, vdd, code, q1, q2, q3):
         """Levels of the core with a ratio-exact mirror and no offset, for the first runs."""
-        guess = Levels(v_a=0.6, v_b=0.6, v_eb=0.55, vref=0.6, i_a=0.9e-6, i_3=0.9e-6,
-                       v_tail=1.0, nodes=(0.01, 0.02, 0.03, 0.04, 0.05))
+        guess = Levels(v_a=0.6, v_b=0.6, v_eb=0.55, v_c=0.62, vref=0.6, i_a=0.9e-6,
+                       i_3=0.9e-6, v_tail=1.0, nodes=(0.01, 0.02, 0.03, 0.04, 0.05))
         res = self.runs.resistors(temp, guess)
         switches, _ = self.runs.switches(temp, vdd, code, guess.i_3, res["segments"])
         flat = Curve([0.0, vdd], [1.0, 1.0], "ratio-exact mirror")
-        b = Blocks(temp=temp, vdd=vdd, code=code, q1=q1, q2=q2, r2a=res["r2a"], r2b=res["r2b"],
-                   r1=res["r1"], r3fix=res["r3fix"], segments=res["segments"],
-                   switches=switches, i1=flat, i2=flat, i3=flat, vos=0.0)
+        b = Blocks(temp=temp, vdd=vdd, code=code, q1=q1, q2=q2, q3=q3, r2a=res["r2a"],
+                   r2b=res["r2b"], r4a=res["r4a"], r4b=res["r4b"], r1=res["r1"],
+                   r3fix=res["r3fix"], segments=res["segments"], switches=switches,
+                   i1=flat, i2=flat, i3=flat, i5=flat, vos=0.0)
         core = model.solve(b)
         return core_levels(b, core, core.v_a + 0.4)
 
@@ -104,8 +106,8 @@ def core_levels(b, core, v_tail):
     for bit in range(model.BITS):
         level += i_3 * b.position(bit)
         nodes.append(level)
-    return Levels(v_a=core.v_a, v_b=core.v_b, v_eb=core.v_eb, vref=core.vref, i_a=core.i_a,
-                  i_3=i_3, v_tail=v_tail, nodes=tuple(nodes))
+    return Levels(v_a=core.v_a, v_b=core.v_b, v_eb=core.v_eb, v_c=core.v_c, vref=core.vref,
+                  i_a=core.i_a, i_3=i_3, v_tail=v_tail, nodes=tuple(nodes))
 
 
 # ---- the macro ---------------------------------------------------------------------------
@@ -184,9 +186,10 @@ def run():
         print(f"{temp:5.0f} C  VREF macro {m['vref']:.6f} model {core.vref:.6f} "
               f"({1e3 * (core.vref - m['vref']):+.3f} mV)  V_A {m['v_a']:.5f} {core.v_a:.5f}  "
               f"V_B-V_A {1e3 * (m['v_b'] - m['v_a']):.4f} {1e3 * b.vos:.4f} mV  "
-              f"V_EB {m['v_eb']:.5f} {core.v_eb:.5f}  V_G {m['v_g']:.4f} {b.extra['v_g']:.4f}  "
+              f"V_EB {m['v_eb']:.5f} {core.v_eb:.5f}  V_C {m['v_c']:.5f} {core.v_c:.5f}  "
+              f"V_G {m['v_g']:.4f} {b.extra['v_g']:.4f}  "
               f"TAIL {m['v_tail']:.4f} {b.extra['v_tail']:.4f}  I_A {1e6 * core.i_a:.4f} uA  "
-              f"m2 {core.m2:.6f} m3 {core.m3:.6f}", file=sys.stderr)
+              f"m2 {core.m2:.6f} m3 {core.m3:.6f} m5 {core.m5:.6f}", file=sys.stderr)
     agree = max(abs(core.vref - m["vref"]) for _, m, _, core in rows)
 
     # the model's own trim at 27 C and the tester's supply, with the meter
@@ -201,8 +204,10 @@ def run():
     b27, core27, _ = sweep[T_TRIM]
     first = model.first_order(b27, core27)
     gain = model.offset_gain(b27)
-    print(f"27 C first order: VREF = (R3/R2)(V_EB1 + (R2/R1) dV_EB) = {first.ctat:.5f} + "
-          f"{first.ptat:.5f} = {first.vref:.5f} V against {core27.vref:.5f} V solved; "
+    print(f"27 C first order: VREF = (R3/R2)(V_EB1 + (R2/R1) dV_EB + (R2/R4)(V_EB1 - V_EB3)) = "
+          f"{first.ctat:.5f} + {first.ptat:.5f} {'-' if first.curv < 0 else '+'} "
+          f"{abs(first.curv):.5f} = {first.vref:.5f} V against "
+          f"{core27.vref:.5f} V solved; "
           f"offset gain R3/(Z_B - Z_A) = {first.offset_gain:.3f} (Z_A {first.z_a / 1e3:.1f} k, "
           f"Z_B {first.z_b / 1e3:.1f} k), {gain:.3f} from the equations", file=sys.stderr)
 
@@ -210,9 +215,9 @@ def run():
     bn, coren, _ = build.point(corner_temp, vdd, NOISE_CODE, start=sweep[corner_temp][2])
     amp_en = runs.amp_noise(corner_temp, vdd, coren.v_a, bn.extra["v_g"], bn.extra["i_m4"], bn.vos)
     mirror_in = runs.mirror_noise(corner_temp, vdd, bn.extra["v_g"], coren.v_a, bn.extra["v_tail"])
-    pnp_in = runs.pnp_noise(corner_temp, coren.v_a, coren.v_eb)
-    print(f"pnp emitter noise {1e15 * pnp_in[0]:.1f} and {1e15 * pnp_in[1]:.1f} fA/rtHz, "
-          f"shot alone {1e15 * model.shot(coren.i_e1):.1f} and {1e15 * model.shot(coren.i_e2):.1f}",
+    pnp_in = runs.pnp_noise(corner_temp, coren.v_a, coren.v_eb, coren.v_c)
+    print(f"pnp emitter noise (Q1, Q2, Q3) {', '.join(f'{1e15 * e:.1f}' for e in pnp_in)} fA/rtHz, "
+          f"shot alone {', '.join(f'{1e15 * model.shot(i):.1f}' for i in (coren.i_e1, coren.i_e2, coren.i_e3))}",
           file=sys.stderr)
     shares = model.noise_shares(bn, coren, amp_en, mirror_in, pnp_in)
     total = sum(shares.values())
@@ -233,8 +238,11 @@ def run():
         "macro_tc_ppm": model.box_ppm(m["vref"] for _, m, _, _ in rows),
         "veb1_mv": 1e3 * core27.v_a,
         "dveb_mv": 1e3 * core27.dveb,
+        "vc_mv": 1e3 * core27.v_c,
+        "macro_vc_mv": 1e3 * macro[T_TRIM]["v_c"],
         "m2": core27.m2,
         "m3": core27.m3,
+        "m5": core27.m5,
         "vos_mv": 1e3 * b27.vos,
         "offset_gain": gain,
         "vn_1k_uv": 1e6 * total ** 0.5,

@@ -41,7 +41,9 @@ def run():
         "vos_mv": 1e3 * low.vos,
         "m2": core_low.m2,
         "m3": core_low.m3,
+        "m5": core_low.m5,
         "dveb_mv": 1e3 * core_low.dveb,
+        "vc_mv": 1e3 * core_low.v_c,
         "offset_gain": gain,
     }
 

@@ -1,9 +1,16 @@
 """The model's long records: block mismatch sigmas, 1,000 model samples a corner, trim on each.
 
-Each sample draws the amplifier's offset, the mirror's M2/M1 and M3/M1 ratios (together, with
-their covariance), the three resistor ratios and the pnp array's emitter drop from the sigmas
-that block runs over mismatch samples gave, applies them to the nominal Blocks of the corner
-(cacheref/recordbench.py) and trims the result with the product procedure.
+Each sample draws the amplifier's offset, the mirror's M2/M1, M3/M1 and M5/M1 ratios (together,
+with their covariances), the three resistor ratios, the pnp array's emitter drop and Q3's
+emitter voltage against Q1's from the sigmas that block runs over mismatch samples gave,
+applies them to the nominal Blocks of the corner (cacheref/recordbench.py) and trims the result
+with the product procedure.
+
+Q3 against Q1 is the kit's pnp mismatch: the kit draws each pnp's IS (and BF) alone, so with
+one unit's sigma s the array's drop Q1 - Q2 (one unit against eight) has s sqrt(9/8) and
+Q3 - Q1 has s sqrt(2): 4/3 of the drop's sigma, correlated with it by -s^2 (-2/3), since Q1
+is in both. pnp8_dveb measures the drop; 200 seeds of the three devices alone in the kit's
+models gave 1.33 and -0.74.
 
     python3 -m cacheref.records RUNS OUTPUT.md   (RUNS: the folder of scripts/model_records.sh)
 """
@@ -31,18 +38,24 @@ SEED = 1
 BLOCK_SAMPLES = 20
 
 # sources in the order each sample draws them
-SOURCES = ("offset", "mirror", "r2a_r1", "r2b_r2a", "r3_r2a", "pnp")
+SOURCES = ("offset", "mirror", "r2a_r1", "r2b_r2a", "r3_r2a", "pnp", "pnp3")
 SOURCE_NAMES = {
     "offset": "amplifier offset V_os",
-    "mirror": "mirror M2/M1 and M3/M1",
+    "mirror": "mirror M2/M1, M3/M1 and M5/M1",
     "r2a_r1": "R2a/R1",
     "r2b_r2a": "R2b/R2a",
     "r3_r2a": "R3/R2a",
     "pnp": "pnp array emitter drop",
+    "pnp3": "Q3 against Q1",
 }
 
-# The last full sign-off on d01877b (`signoff run signoff/cacheref.toml`, trim bench logs):
-# 20 transistor samples a corner, extracted core
+# Q3 - Q1 against the array's drop Q1 - Q2 (one unit against eight), per-device draws
+VEB31_PER_DVEB = math.sqrt(2 / (1 + 1 / 8))           # 4/3
+VEB31_DVEB_CORRELATION = -1 / (VEB31_PER_DVEB * (1 + 1 / 8))   # -2/3
+
+# Revision A (before the curvature correction): the last full sign-off on d01877b (`signoff
+# run signoff/cacheref.toml`, trim bench logs), 20 transistor samples a corner, extracted core;
+# revision B has no such run yet
 TRANSISTOR_SIGMA_PCT = {"tt": 1.94, "slow_cold": 1.95, "fast_hot": 1.92, "skew_fs_cold": 1.97,
                         "skew_sf_hot": 1.92}
 TRANSISTOR_WORST_PCT = {"tt": 0.289, "slow_cold": 0.270, "fast_hot": 0.274, "skew_fs_cold": 0.236,
@@ -62,11 +75,13 @@ def blocks_json(b):
         "temp": b.temp, "vdd": b.vdd, "code": b.code,
         "q1": {"volts": b.q1.log.x, "log_amps": b.q1.log.y},
         "q2": {"volts": b.q2.log.x, "log_amps": b.q2.log.y},
-        "r2a": b.r2a, "r2b": b.r2b, "r1": b.r1, "r3fix": b.r3fix,
+        "q3": {"volts": b.q3.log.x, "log_amps": b.q3.log.y},
+        "r2a": b.r2a, "r2b": b.r2b, "r4a": b.r4a, "r4b": b.r4b, "r1": b.r1, "r3fix": b.r3fix,
         "segments": list(b.segments), "switches": list(b.switches),
         "i1": {"vsd": b.i1.x, "amps": b.i1.y},
         "i2": {"vsd": b.i2.x, "amps": b.i2.y},
         "i3": {"vsd": b.i3.x, "amps": b.i3.y},
+        "i5": {"vsd": b.i5.x, "amps": b.i5.y},
         "vos": b.vos,
     }
 
@@ -82,13 +97,16 @@ def blocks_from_json(data):
         b = Blocks(temp=_num(data["temp"], "temp"), vdd=_num(data["vdd"], "vdd"),
                    code=int(data["code"]),
                    q1=_junction(data["q1"], "Q1"), q2=_junction(data["q2"], "Q2"),
+                   q3=_junction(data["q3"], "Q3"),
                    r2a=_num(data["r2a"], "r2a"), r2b=_num(data["r2b"], "r2b"),
+                   r4a=_num(data["r4a"], "r4a"), r4b=_num(data["r4b"], "r4b"),
                    r1=_num(data["r1"], "r1"), r3fix=_num(data["r3fix"], "r3fix"),
                    segments=tuple(_num(v, "segment") for v in data["segments"]),
                    switches=tuple(_num(v, "switch") for v in data["switches"]),
                    i1=Curve(data["i1"]["vsd"], data["i1"]["amps"], "I1"),
                    i2=Curve(data["i2"]["vsd"], data["i2"]["amps"], "I2"),
                    i3=Curve(data["i3"]["vsd"], data["i3"]["amps"], "I3"),
+                   i5=Curve(data["i5"]["vsd"], data["i5"]["amps"], "I5"),
                    vos=_num(data["vos"], "vos"))
     except (KeyError, TypeError) as e:
         raise RecordError(f"model blocks: entry {e} missing or garbled") from None
@@ -195,27 +213,44 @@ def covariance(xs, ys):
 
 @dataclass
 class Sigmas:
-    """One sigma of each source: V_os and the emitter drop in V, the ratios relative."""
+    """One sigma of each source: V_os and the emitter voltages in V, the ratios relative."""
     vos: float = 0.0
     m2: float = 0.0
     m3: float = 0.0
-    m23: float = 0.0                 # covariance of M2/M1 and M3/M1
+    m5: float = 0.0
+    m23: float = 0.0                 # covariances of M2/M1, M3/M1 and M5/M1
+    m25: float = 0.0
+    m35: float = 0.0
     r2a_r1: float = 0.0
     r2b_r2a: float = 0.0
     r3_r2a: float = 0.0
-    dveb: float = 0.0
+    dveb: float = 0.0                # Q1 - Q2
+    veb31: float = 0.0               # Q3 - Q1
+    veb31_dveb: float = 0.0          # their covariance (Q1 is in both)
     counts: dict = field(default_factory=dict)
 
     def scaled(self, source, factor):
-        """A copy with one source's sigma (and the mirror's covariance) times factor."""
+        """A copy with one source's sigma (and its covariances) times factor."""
         out = copy.deepcopy(self)
-        names = {"offset": ("vos",), "mirror": ("m2", "m3"), "r2a_r1": ("r2a_r1",),
-                 "r2b_r2a": ("r2b_r2a",), "r3_r2a": ("r3_r2a",), "pnp": ("dveb",)}[source]
-        for name in names:
+        for name in SOURCE_FIELDS[source]:
             setattr(out, name, factor * getattr(out, name))
         if source == "mirror":
-            out.m23 *= factor * factor
+            for name in ("m23", "m25", "m35"):
+                setattr(out, name, factor * factor * getattr(out, name))
+        if source in ("pnp", "pnp3"):
+            out.veb31_dveb *= factor
         return out
+
+    def mirror_covariance(self):
+        return [[self.m2 ** 2, self.m23, self.m25],
+                [self.m23, self.m3 ** 2, self.m35],
+                [self.m25, self.m35, self.m5 ** 2]]
+
+
+# the deviations of Draw, and sigmas of Sigmas, that each source moves
+SOURCE_FIELDS = {"offset": ("vos",), "mirror": ("m2", "m3", "m5"), "r2a_r1": ("r2a_r1",),
+                 "r2b_r2a": ("r2b_r2a",), "r3_r2a": ("r3_r2a",), "pnp": ("dveb",),
+                 "pnp3": ("veb31",)}
 
 
 TESTER = "_tester"      # folders of the runs at the tester's 27 C and 1.8 V
@@ -232,19 +267,24 @@ def read_sigmas(runs, corner, count=BLOCK_SAMPLES, tester=False):
     pnp_at = f"{corner}_temp_27.0" if again else corner
     suffix = TESTER if again else ""
     amp = read_samples(base / f"amp_offset{suffix}", "amp_offset", amp_at, ["vos_mv"], count)
-    mirror = read_samples(base / f"mirror{suffix}", "mirror", amp_at, ["m2_ratio", "m3_ratio"], count)
+    mirror = read_samples(base / f"mirror{suffix}", "mirror", amp_at,
+                          ["m2_ratio", "m3_ratio", "m5_ratio"], count)
     res = read_samples(base / "res_ratio", "res_ratio", corner,
                        ["r2_r1_err_ppm", "r2b_r2a_err_ppm", "r3_r2_err_ppm"], count)
     pnp = read_samples(base / f"pnp8_dveb{suffix}", "pnp8_dveb", pnp_at, ["dveb_mv"], count)
     m2 = [s["m2_ratio"] for s in mirror]
     m3 = [s["m3_ratio"] for s in mirror]
+    m5 = [s["m5_ratio"] for s in mirror]
+    dveb = 1e-3 * sigma((s["dveb_mv"] for s in pnp), "dveb_mv")
+    veb31 = VEB31_PER_DVEB * dveb
     return Sigmas(
         vos=1e-3 * sigma((s["vos_mv"] for s in amp), "vos_mv"),
-        m2=sigma(m2, "m2_ratio"), m3=sigma(m3, "m3_ratio"), m23=covariance(m2, m3),
+        m2=sigma(m2, "m2_ratio"), m3=sigma(m3, "m3_ratio"), m5=sigma(m5, "m5_ratio"),
+        m23=covariance(m2, m3), m25=covariance(m2, m5), m35=covariance(m3, m5),
         r2a_r1=1e-6 * sigma((s["r2_r1_err_ppm"] for s in res), "r2_r1_err_ppm"),
         r2b_r2a=1e-6 * sigma((s["r2b_r2a_err_ppm"] for s in res), "r2b_r2a_err_ppm"),
         r3_r2a=1e-6 * sigma((s["r3_r2_err_ppm"] for s in res), "r3_r2_err_ppm"),
-        dveb=1e-3 * sigma((s["dveb_mv"] for s in pnp), "dveb_mv"),
+        dveb=dveb, veb31=veb31, veb31_dveb=VEB31_DVEB_CORRELATION * dveb * veb31,
         counts={"amp_offset": len(amp), "mirror": len(mirror), "res_ratio": len(res),
                 "pnp8_dveb": len(pnp)})
 
@@ -257,33 +297,50 @@ class Draw:
     vos: float = 0.0         # V, added to V_os
     m2: float = 0.0          # relative, I2 scaled by 1 + m2
     m3: float = 0.0
+    m5: float = 0.0
     r2a_r1: float = 0.0      # relative error of R2a/R1: R1 scaled by 1 / (1 + e)
     r2b_r2a: float = 0.0     # R2b scaled by 1 + e
     r3_r2a: float = 0.0      # R3 (fixed part and segments) scaled by 1 + e
     dveb: float = 0.0        # V, emitter drop of Q1 over the eight Q2: Q2's curve moved down
+    veb31: float = 0.0       # V, Q3's emitter voltage over Q1's: Q3's curve moved up
 
     def only(self, source):
-        keep = {"offset": ("vos",), "mirror": ("m2", "m3"), "r2a_r1": ("r2a_r1",),
-                "r2b_r2a": ("r2b_r2a",), "r3_r2a": ("r3_r2a",), "pnp": ("dveb",)}[source]
-        return Draw(**{k: getattr(self, k) for k in keep})
+        return Draw(**{k: getattr(self, k) for k in SOURCE_FIELDS[source]})
+
+
+def cholesky(cov, what):
+    """Lower factor L of a covariance matrix, L L^T = cov; a zero sigma gives a zero row."""
+    n = len(cov)
+    low = [[0.0] * n for _ in range(n)]
+    for i in range(n):
+        for j in range(i + 1):
+            rest = cov[i][j] - sum(low[i][k] * low[j][k] for k in range(j))
+            if i == j:
+                if rest < -1e-12 * max(cov[i][i], 1e-30):
+                    raise RecordError(f"{what} covariance is not positive semi-definite")
+                low[i][i] = math.sqrt(max(rest, 0.0))
+            else:
+                low[i][j] = rest / low[j][j] if low[j][j] > 0 else 0.0
+                if low[j][j] == 0 and abs(rest) > 1e-12 * math.sqrt(cov[i][i] * cov[j][j] + 1e-60):
+                    raise RecordError(f"{what} covariance is not positive semi-definite")
+    return low
 
 
 def draws(sig, count=SAMPLES, seed=SEED):
-    """count draws from the sigmas; seven unit normals a sample, always in one order."""
+    """count draws from the sigmas; nine unit normals a sample, always in one order (the first
+    seven as before M5 and Q3: a part with their sigmas zero draws as it did)."""
     rng = random.Random(seed)
-    # the mirror pair through the Cholesky factor of its covariance
-    a = sig.m2
-    b = sig.m23 / a if a > 0 else 0.0
-    c2 = sig.m3 ** 2 - b ** 2
-    if c2 < -1e-12 * max(sig.m3 ** 2, 1e-30):
-        raise RecordError("mirror covariance is not positive semi-definite")
-    c = math.sqrt(max(c2, 0.0))
+    m = cholesky(sig.mirror_covariance(), "mirror")
+    pnp = cholesky([[sig.dveb ** 2, sig.veb31_dveb], [sig.veb31_dveb, sig.veb31 ** 2]], "pnp")
     out = []
     for _ in range(count):
-        z = [rng.gauss(0.0, 1.0) for _ in range(7)]
-        out.append(Draw(vos=sig.vos * z[0], m2=a * z[1], m3=b * z[1] + c * z[2],
+        z = [rng.gauss(0.0, 1.0) for _ in range(9)]
+        mz = (z[1], z[2], z[7])
+        m2, m3, m5 = (sum(m[i][k] * mz[k] for k in range(3)) for i in range(3))
+        out.append(Draw(vos=sig.vos * z[0], m2=m2, m3=m3, m5=m5,
                         r2a_r1=sig.r2a_r1 * z[3], r2b_r2a=sig.r2b_r2a * z[4],
-                        r3_r2a=sig.r3_r2a * z[5], dveb=sig.dveb * z[6]))
+                        r3_r2a=sig.r3_r2a * z[5], dveb=pnp[0][0] * z[6],
+                        veb31=pnp[1][0] * z[6] + pnp[1][1] * z[8]))
     return out
 
 
@@ -293,7 +350,7 @@ class Part:
     def __init__(self, low, high, draw=Draw()):
         self.low, self.high, self.draw = low, high, draw
         self.base = apply(low, draw)
-        self._vref = {}
+        self._cores = {}
 
     def blocks(self, code):
         """The part at code: each switch closed or open as measured in one of the two builds."""
@@ -310,19 +367,25 @@ class Part:
 
     def vref(self, code, load=METER):
         key = (code, load)
-        if key not in self._vref:
-            self._vref[key] = model.solve(self.blocks(code), load).vref
-        return self._vref[key]
+        if key not in self._cores:
+            # the first solution's branches serve every code and load
+            first = next(iter(self._cores.values()), None)
+            core = model.solve(self.blocks(code), load, branches=first)
+            self._cores[key] = core
+        return self._cores[key].vref
 
 
 def apply(b, d):
-    """b with the deviations d: V_os added, I2 and I3 scaled, R1, R2b, R3 against R2a, Q2 moved."""
+    """b with the deviations d: V_os added, I2, I3 and I5 scaled, R1, R2b, R3 against R2a,
+    Q2 and Q3 moved against Q1."""
     out = copy.copy(b)
     out.vos = b.vos + d.vos
     if d.m2:
         out.i2 = Curve(b.i2.x, [y * (1 + d.m2) for y in b.i2.y], b.i2.what)
     if d.m3:
         out.i3 = Curve(b.i3.x, [y * (1 + d.m3) for y in b.i3.y], b.i3.what)
+    if d.m5:
+        out.i5 = Curve(b.i5.x, [y * (1 + d.m5) for y in b.i5.y], b.i5.what)
     out.r1 = b.r1 / (1 + d.r2a_r1)
     out.r2b = b.r2b * (1 + d.r2b_r2a)
     out.r3fix = b.r3fix * (1 + d.r3_r2a)
@@ -330,6 +393,9 @@ def apply(b, d):
     if d.dveb:
         out.q2 = copy.copy(b.q2)
         out.q2.log = Curve([x - d.dveb for x in b.q2.log.x], b.q2.log.y, b.q2.what)
+    if d.veb31:
+        out.q3 = copy.copy(b.q3)
+        out.q3.log = Curve([x + d.veb31 for x in b.q3.log.x], b.q3.log.y, b.q3.what)
     return out
 
 
@@ -466,7 +532,7 @@ def corner_table(records):
     row("untrimmed one sigma, %", [f"{pct(r.sigma0, r.mean0):.2f}" for r in records])
     row("untrimmed one sigma, block sigmas at 27 C and 1.8 V, %",
         [f"{pct(r.tester.sigma0, r.tester.mean0):.2f}" if r.tester else "not run" for r in records])
-    row("transistors, 20 samples, one sigma, %",
+    row("transistors, revision A, 20 samples, one sigma, %",
         [f"{TRANSISTOR_SIGMA_PCT[r.corner]:.2f}" for r in records])
     row("offset gain dVREF/dV_os at code 0", [f"{r.offset_gain:.3f}" for r in records])
     row("V_os referred to VREF, one sigma, mV",
@@ -476,11 +542,11 @@ def corner_table(records):
     row("parts in range", [f"{r.in_range} of {r.count}" for r in records])
     row("parts the trim refused", [str(r.refused) for r in records])
     row("codes chosen", [f"{r.codes[0]}-{r.codes[1]}" if r.codes else "none" for r in records])
-    row("transistors' codes, 20 samples", [TRANSISTOR_CODES[r.corner] for r in records])
+    row("transistors' codes, revision A, 20 samples", [TRANSISTOR_CODES[r.corner] for r in records])
     row("residual after trim, 27 C, 1.8 V, worst, %",
         [f"{r.residual_worst:+.3f}" for r in records])
     row("residual after trim, one sigma, %", [f"{r.residual_sigma:.3f}" for r in records])
-    row("transistors, worst of 1.62/1.8/1.98 V, %",
+    row("transistors, revision A, worst of 1.62/1.8/1.98 V, %",
         [f"{TRANSISTOR_WORST_PCT[r.corner]:.3f}" for r in records])
     return rows
 
@@ -514,10 +580,15 @@ def sigma_table(records):
         ("mirror", "M3/M1, %", lambda s: f"{100 * s.m3:.3f}"),
         ("mirror", "correlation of M2/M1 and M3/M1",
          lambda s: f"{s.m23 / (s.m2 * s.m3):+.2f}" if s.m2 * s.m3 > 0 else "none"),
+        ("mirror", "M5/M1, %", lambda s: f"{100 * s.m5:.3f}"),
+        ("mirror", "correlation of M5/M1 with M2/M1 and M3/M1",
+         lambda s: f"{s.m25 / (s.m2 * s.m5):+.2f}, {s.m35 / (s.m3 * s.m5):+.2f}"
+         if s.m2 * s.m3 * s.m5 > 0 else "none"),
         ("res_ratio", "R2a/R1, ppm", lambda s: f"{1e6 * s.r2a_r1:.0f}"),
         ("res_ratio", "R2b/R2a, ppm", lambda s: f"{1e6 * s.r2b_r2a:.0f}"),
         ("res_ratio", "R3/R2a, ppm", lambda s: f"{1e6 * s.r3_r2a:.0f}"),
         ("pnp8_dveb", "emitter drop, mV", lambda s: f"{1e3 * s.dveb:.4f}"),
+        ("pnp8_dveb", "Q3 against Q1 (4/3 of the drop's), mV", lambda s: f"{1e3 * s.veb31:.4f}"),
     ]
     for bench, name, text in lines:
         counts = {r.sigmas.counts.get(bench) for r in records}
@@ -621,7 +692,9 @@ def render(records, calls, fault, failures, runs):
         "A sigma from 20 samples is itself uncertain by about 16 % one sigma. The samples use "
         "the same seeds at every corner, so the corners' sigmas are not independent estimates. "
         "The rows marked 27 C, 1.8 V are the same block runs again at the tester's conditions "
-        "(--at temp=27, and vdd=1.8 where the bench has a supply).",
+        "(--at temp=27, and vdd=1.8 where the bench has a supply). Q3 against Q1 is not run "
+        "apart: the kit draws each pnp's IS and BF alone, so it is 4/3 of the array drop's sigma "
+        "and correlated with the drop by -2/3 (Q1 is in both).",
         "",
         *sigma_table(records),
         "",
@@ -631,9 +704,10 @@ def render(records, calls, fault, failures, runs):
         f"nominal Blocks, built by the model_blocks bench at 27 C and 1.8 V with the tester's meter "
         f"at codes {CODE_LOW} and {CODE_HIGH}, solves VREF at the codes that the product trim "
         "(cacheref/trim.py) asks for, and keeps the code that it picks. The residual is VREF at "
-        "that code with the meter off, at 27 C and 1.8 V only. The transistor figures are the 20 "
-        "samples a corner of `signoff run signoff/cacheref.toml` on d01877b (extracted core), "
-        "whose trimmed error is the worst of 1.62, 1.8 and 1.98 V.",
+        "that code with the meter off, at 27 C and 1.8 V only. The transistor figures are those "
+        "of revision A, before the curvature correction: the 20 samples a corner of `signoff run "
+        "signoff/cacheref.toml` on d01877b (extracted core), whose trimmed error is the worst of "
+        "1.62, 1.8 and 1.98 V.",
         "",
         *corner_table(records),
         "",
@@ -642,7 +716,8 @@ def render(records, calls, fault, failures, runs):
         "VREF at code 0 (27 C, 1.8 V, meter on) with one source drawn alone, on the same draws as "
         "the full samples: one sigma at VREF and its share of the full variance. The sources "
         "add linearly (the last row), so shares that add to more than 100 % come from a chance "
-        "correlation of the offset's and the mirror's draws, which are independent by design.",
+        "correlation of the offset's and the mirror's draws, which are independent by design, "
+        "or from the pnp drop's and Q3's, which are correlated by design.",
         "",
         *source_table(records),
         "",

@@ -30,6 +30,7 @@ def test_mirror_known_answer(tmp_path):
     figures, text = run(tmp_path, "mirror_known.sp")
     assert figures["m2_ratio"] == pytest.approx(1.002, abs=1e-9), text
     assert figures["m3_ratio"] == pytest.approx(0.999, abs=1e-9), text
+    assert figures["m5_ratio"] == pytest.approx(0.997, abs=1e-9), text
     # M3 at 1.000 with its VSD 0.1 V up, 0.998 with it 0.1 V down: +1 % per volt
     assert figures["m3_slope_pct_v"] == pytest.approx(1.0, abs=1e-9), text
 
@@ -42,8 +43,10 @@ def test_mirror_slope_sign(tmp_path):
 @pytest.mark.parametrize("change", [
     ("let i2 = 1.002u\n", ""),                 # missing branch
     ("let i3 = 0.999u", "let i3 = 0"),         # dead branch
+    ("let i5 = 0.997u\n", ""),                 # no M5
+    ("let i5 = 0.997u", "let i5 = -0.997u"),   # M5 the wrong way
 ])
 def test_mirror_refuses(tmp_path, change):
     figures, text = run(tmp_path, "mirror_known.sp", change)
-    assert "m2_ratio" not in figures or "m3_ratio" not in figures
+    assert not {"m2_ratio", "m3_ratio", "m5_ratio"} & set(figures)
     assert re.search(r"(?m)^Error", text), text

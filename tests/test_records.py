@@ -2,6 +2,7 @@
 
 import json
 import math
+import random
 import statistics
 
 import pytest
@@ -14,7 +15,8 @@ CLOSED, OPEN = 1 / 20, 0.0     # S: a 20 Ohm switch, and one that passes nothing
 SEGMENTS = (2.9e3, 5.8e3, 11.6e3, 23.2e3, 46.4e3)
 
 
-# ---- a trimmable part: R1 100 k, R2a = R2b = 1 M, R3 184 steps of 2.9 k plus the segments ----
+# ---- a trimmable part: R1 100 k, R2a = R2b = 1 M, R3 184 steps of 2.9 k plus the segments;
+# R4a = R4b = 1e15 Ohm (C leaves A and B alone, as in revision A) unless given ----
 
 def junction(area, vt=0.025, i_s=1e-16):
     volts = [0.20 + 0.001 * k for k in range(751)]
@@ -25,15 +27,16 @@ def flat(ratio=1.0):
     return Curve([0.0, 1.8], [ratio * 1e-6, ratio * 1e-6])
 
 
-def build(code, closed=CLOSED):
+def build(code, closed=CLOSED, r4=1e15):
     switches = tuple(OPEN if (code >> b) & 1 else closed for b in range(5))
-    return Blocks(temp=27, vdd=1.8, code=code, q1=junction(1), q2=junction(8), r2a=1e6,
-                  r2b=1e6, r1=100e3, r3fix=184 * 2.9e3, segments=SEGMENTS, switches=switches,
-                  i1=flat(), i2=flat(), i3=flat(), vos=0.0)
+    return Blocks(temp=27, vdd=1.8, code=code, q1=junction(1), q2=junction(8), q3=junction(1),
+                  r2a=1e6, r2b=1e6, r4a=r4, r4b=r4, r1=100e3, r3fix=184 * 2.9e3,
+                  segments=SEGMENTS, switches=switches, i1=flat(), i2=flat(), i3=flat(),
+                  i5=flat(), vos=0.0)
 
 
-def builds():
-    return build(records.CODE_LOW), build(records.CODE_HIGH)
+def builds(r4=1e15):
+    return build(records.CODE_LOW, r4=r4), build(records.CODE_HIGH, r4=r4)
 
 
 def sigmas(**given):
@@ -91,13 +94,14 @@ def test_offset_share_is_sigma_times_the_gain():
     assert rec.alone["mirror"] == 0
 
 
-BASE = dict(vos=0.5e-3, m2=4e-3, m3=3e-3, m23=6e-6, r2a_r1=1e-3, r2b_r2a=6e-4, r3_r2a=7e-4,
-            dveb=7e-5)
+BASE = dict(vos=0.5e-3, m2=4e-3, m3=3e-3, m5=3.5e-3, m23=6e-6, m25=5e-6, m35=4e-6,
+            r2a_r1=1e-3, r2b_r2a=6e-4, r3_r2a=7e-4, dveb=7e-5, veb31=9.3e-5,
+            veb31_dveb=-2 / 3 * 7e-5 * 9.3e-5)
 
 
 @pytest.mark.parametrize("source", records.SOURCES)
 def test_doubling_a_sigma_doubles_its_share(source):
-    low, high = builds()
+    low, high = builds(r4=500e3)
     one = records.run_corner("tt", low, high, sigmas(**BASE), count=200)
     two = records.run_corner("tt", low, high, sigmas(**BASE).scaled(source, 2), count=200)
     assert two.alone[source] == pytest.approx(2 * one.alone[source], rel=0.03)
@@ -105,20 +109,75 @@ def test_doubling_a_sigma_doubles_its_share(source):
     assert [two.alone[s] for s in others] == pytest.approx([one.alone[s] for s in others], rel=1e-9)
 
 
+def correlation(xs, ys):
+    return records.covariance(xs, ys) / (statistics.stdev(xs) * statistics.stdev(ys))
+
+
 def test_draws_keep_the_mirror_covariance():
-    sig = sigmas(m2=5e-3, m3=4e-3, m23=0.6 * 5e-3 * 4e-3)
+    sig = sigmas(m2=5e-3, m3=4e-3, m5=3e-3, m23=0.6 * 5e-3 * 4e-3, m25=0.3 * 5e-3 * 3e-3,
+                 m35=-0.2 * 4e-3 * 3e-3)
     out = records.draws(sig, 4000)
-    m2, m3 = [d.m2 for d in out], [d.m3 for d in out]
+    m2, m3, m5 = [d.m2 for d in out], [d.m3 for d in out], [d.m5 for d in out]
     assert statistics.stdev(m2) == pytest.approx(5e-3, rel=0.05)
     assert statistics.stdev(m3) == pytest.approx(4e-3, rel=0.05)
-    assert records.covariance(m2, m3) / (statistics.stdev(m2) * statistics.stdev(m3)) == \
-        pytest.approx(0.6, abs=0.04)
+    assert statistics.stdev(m5) == pytest.approx(3e-3, rel=0.05)
+    assert correlation(m2, m3) == pytest.approx(0.6, abs=0.04)
+    assert correlation(m2, m5) == pytest.approx(0.3, abs=0.04)
+    assert correlation(m3, m5) == pytest.approx(-0.2, abs=0.04)
     assert records.draws(sig, 10) == records.draws(sig, 10)          # fixed seed
 
 
-def test_impossible_mirror_covariance_fails():
+def test_draws_keep_q3_against_the_array_drop():
+    # the kit's per-device draws: one unit's sigma s = 60 uV gives the drop s sqrt(9/8) and
+    # Q3 - Q1 s sqrt(2), correlated by -2/3
+    dveb = 60e-6 * math.sqrt(9 / 8)
+    veb31 = records.VEB31_PER_DVEB * dveb
+    assert veb31 == pytest.approx(60e-6 * math.sqrt(2), rel=1e-12)
+    assert records.VEB31_DVEB_CORRELATION == pytest.approx(-2 / 3, rel=1e-12)
+    out = records.draws(sigmas(dveb=dveb, veb31=veb31, veb31_dveb=-60e-6 ** 2), 4000)
+    drop, q3 = [d.dveb for d in out], [d.veb31 for d in out]
+    assert statistics.stdev(q3) == pytest.approx(veb31, rel=0.05)
+    assert correlation(drop, q3) == pytest.approx(-2 / 3, abs=0.04)
+
+
+def test_zero_new_sigmas_draw_as_revision_a():
+    # the first seven normals are drawn as before M5 and Q3 came in
+    old = dict(vos=0.5e-3, m2=4e-3, m3=3e-3, m23=6e-6, r2a_r1=1e-3, r2b_r2a=6e-4, r3_r2a=7e-4,
+               dveb=7e-5)
+    rng = random.Random(records.SEED)
+    for d in records.draws(sigmas(**old), 5):
+        z = [rng.gauss(0.0, 1.0) for _ in range(9)]
+        assert d.vos == pytest.approx(0.5e-3 * z[0], rel=1e-12)
+        assert d.dveb == pytest.approx(7e-5 * z[6], rel=1e-12)
+        assert d.m5 == 0 and d.veb31 == 0
+
+
+@pytest.mark.parametrize("given", [
+    dict(m2=1e-3, m3=1e-3, m23=2e-6),
+    dict(m2=1e-3, m3=1e-3, m5=1e-3, m23=0.9e-6, m25=0.9e-6, m35=-0.9e-6),
+    dict(m2=1e-3, m25=1e-7),                  # a covariance with a sigma of zero
+    dict(dveb=1e-4, veb31=1e-4, veb31_dveb=-2e-8),
+])
+def test_impossible_covariance_fails(given):
     with pytest.raises(RecordError, match="covariance"):
-        records.draws(sigmas(m2=1e-3, m3=1e-3, m23=2e-6), 10)
+        records.draws(sigmas(**given), 10)
+
+
+@pytest.mark.parametrize("draw, expected", [
+    # R4a = R4b = 500 k: I_E3 = 0.98352 uA, g3 = I_E3/VT = 39.34 uS. Q3 0.1 mV higher lifts
+    # C by d g3 / (g3 + (m5 + 2)/R4) = 0.8677 d, which takes (R3/R4) 0.8677 d off VREF:
+    # -(533.70 k/500 k) 0.8677 x 0.1 mV = -92.6 uV
+    (Draw(veb31=1e-4), lambda v: -92.6e-6),
+    (Draw(veb31=-1e-4), lambda v: 92.6e-6),
+    # M5 1 % over M1: 1 % of I_A = 1.0473 uA more into C lifts it by 10.473 nA / (g3 + 3/R4)
+    # = 0.2310 mV, so VREF falls by (533.70 k/500 k) 0.2310 mV = 0.2466 mV
+    (Draw(m5=1e-2), lambda v: -0.2466e-3),
+])
+def test_q3_and_m5_move_vref_by_hand(draw, expected):
+    low, high = builds(r4=500e3)
+    nominal = Part(low, high).vref(0, model.NO_LOAD)
+    moved = Part(low, high, draw).vref(0, model.NO_LOAD) - nominal
+    assert moved == pytest.approx(expected(nominal), rel=0.05)
 
 
 @pytest.mark.parametrize("draw, expected", [
@@ -212,6 +271,12 @@ def test_blocks_round_trip(tmp_path):
 
 @pytest.mark.parametrize("change", [
     lambda d: d["blocks"][0].pop("vos"),                           # missing entry
+    lambda d: d["blocks"][0].pop("q3"),                            # no Q3
+    lambda d: d["blocks"][1].pop("i5"),                            # no M5
+    lambda d: d["blocks"][0].pop("r4b"),                           # no R4b
+    lambda d: d["blocks"][0]["q3"].update(log_amps=[0.0]),         # Q3 cut short
+    lambda d: d["blocks"][1]["i5"]["amps"].__setitem__(1, "x"),    # M5 garbled
+    lambda d: d["blocks"][0].update(r4a=None),
     lambda d: d["blocks"][1]["i3"].update(amps=[1e-6]),            # missing point
     lambda d: d["blocks"][0].update(r1="100k"),                    # garbled
     lambda d: d["blocks"][0]["q2"]["log_amps"].__setitem__(5, float("nan")),
