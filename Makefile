@@ -5,7 +5,7 @@ CELLS := cr_pnp8 cr_res cr_trim cr_mirror cr_amp cr_startup cr_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist schematics layout layout-plots reference test signoff plots crossings review-runs \
-	datasheet-runs datasheet-plots model-records clean
+	datasheet-runs datasheet-plots model-records fit clean
 
 all: netlist layout
 
@@ -83,6 +83,13 @@ datasheet-plots:
 # patched copy, in doc/model_records.md
 model-records: netlist layout
 	scripts/model_records.sh
+
+# The fit of the curvature correction at tt, on the schematic blocks (cacheref/fit.py): the
+# pnp's order, the first-order R4 and the model's search over R1, R4 and M5; its report
+# after signoff's line of figures
+fit: netlist
+	signoff sim signoff/cacheref.toml fit --corner tt --schematic
+	cat build/signoff/cacheref.sim.fit/spec/fit/tt/command.log
 
 # The review's variants (no replica capacitor, no Rz), recorded in doc/review_runs.md
 review-runs:
