@@ -79,7 +79,7 @@ hag hago 0 vag 1e9
 .end
 """
 
-PNP_SWEEP = (0.20, 0.95, 0.001)      # V, both emitters
+PNP_SWEEP = (0.20, 0.95, 0.001)      # V, the three emitters
 MIRROR_SWEEP = (0.10, 1.30, 0.005)   # V, the drains of M1, M2, M3, M5
 MIRROR_BRANCHES = (1, 2, 3, 5)
 R4_MIN_DROP = 1e-3                   # V, A or B to C: less reads R4 from too small a current
