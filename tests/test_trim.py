@@ -7,7 +7,7 @@ from cacheref import trim
 from cacheref.trim import TrimError
 
 CASES = Path(__file__).parent / "cases"
-R3FIX = 184                    # LSB
+R3FIX = 170                    # LSB: 28 1/3 units of 1/6
 
 
 def part(scale, rho=trim.RON_LSB, extra=None):
@@ -95,7 +95,7 @@ def test_right_code_zero_and_thirty_one():
     assert (r.code, r.in_range) == (31, True)
 
 
-@pytest.mark.parametrize("vref0, code", [(0.6040, 0), (0.5100, 31)])
+@pytest.mark.parametrize("vref0, code", [(0.6040, 0), (0.5000, 31)])
 def test_out_of_range_reported_with_best_code(vref0, code):
     _, measure, _ = part(vref0 / (R3FIX + 5 * trim.RON_LSB))
     r = trim.trim(measure)
@@ -158,8 +158,8 @@ def _ends(v0, v31):
     (math.nan, 0.65, "nan"),
     (0.56, math.inf, "inf"),
     (-0.56, 0.65, "negative"),
-    (0.45, 0.52, "working state"),
-    (0.56, 0.49, "working state"),
+    (0.44, 0.52, "working state"),
+    (0.56, 0.449, "working state"),
     (0.60, 0.60, "not above"),
     (0.65, 0.56, "not above"),
     (0.56, 0.58, "impossible"),

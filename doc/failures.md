@@ -338,3 +338,16 @@ macro without cr_startup from several starting points found only the working sta
 -20, 27 and 85 C). Fix: the bar is 0.45 V in benches/working.ctl, benches/startup_measure.ctl
 and the trim bench, with the R1 drop of at least 40 mV unchanged; the tests of the check moved
 their edges with it.
+
+## Revision B: start-up slowed by the lower currents
+
+With every current of the core 1/1.18 of revision A's, the buffer's gate bias K, pulled down
+by ND0-ND2 at about 4 nA, took longer to settle after a ramp: the start-up row read 190.2 us at
+slow_cold (-20 C, 1.62 V, 1 us ramp) and the start-up with a +6 mV input error 202.9 us at
+code 31, over the 200 us limit (`signoff sim ... startup startup_offset`, schematic blocks).
+ND0-ND2 at W 1.5, 2, 3 and 6 (slow_cold, -20 C, 1 us and 10 us ramps) gave 147, 131 (every
+corner), 90 and 93 us; at W 3 the start-up with an input error printed no figure at
+skew_sf_hot (-20 C, code 0, +6 mV), and at W 6 the 1.8 V and 1.98 V ramps did not settle.
+Fix: W 2, about 8 nA in PD. The phase margin fell from 70.4 to 65.2 degrees at fast_hot, and
+the nominal tempco moved from 7.6 to 8.2 ppm/C (the amplifier's offset drift), which R4a and
+R4b at 21 units, not 20, took back to 6.4 ppm/C.
