@@ -6,8 +6,8 @@ from the review of the first cut and of the plan for the drawn core and the mode
 rows after R7 from a second reading of the plan and the specification; S1 to S6 from the review
 of the specification as built and of the plan for the stages after it. Each row gives the failing
 case, its severity, the fix that went in (or the reason for none) and the test or run that
-covers it, with what that run gave. Every row's covering part is built, except those of S2 to
-S5, which belong to later stages and are listed in signoff/pending.
+covers it, with what that run gave. Every row's covering part is built, except those of S4 and
+S5 and the drawn half of S3, which belong to the next stage and are listed in signoff/pending.
 
 The runs named below:
 
@@ -30,6 +30,11 @@ The runs named below:
 - **Run U**: ``signoff run signoff/cacheref.toml`` on commit d01877b, after the supply-step
   repair (S1): the same five corners and samples as Run S, with the own rows supply_step and
   startup_margin and the planted fault compensation_on_x.
+- **Run B**: ``signoff run signoff/cacheref.toml`` on commit 69bca77, revision B (the
+  curvature-corrected core, S2 and S3): the same five corners and samples, with the own row
+  tempco_curvature and the planted fault bias_m5_double. SIGNOFF OPEN, only startup_margin open.
+- **Run K**: ``make fit`` (``signoff sim signoff/cacheref.toml fit --corner tt --schematic``)
+  on 69bca77's circuit: the model's fit of eta, the R4 rule and the search over R1, R4 and M5.
 - **Run W**: ``make review-runs`` on commit f7c50bc (doc/review_runs.md): the design and a
   copy with the Miller capacitor's far plate back on X.
 - **Run M**: ``make model-records`` on commit 9722dcb (doc/model_records.md): block mismatch
@@ -239,20 +244,29 @@ The runs named below:
        (eta - 1) VT ln(T/T0) too and tilts VREF by about 280 ppm/C; a small Q3 bias moves
        VREF out of the trim range.
      - serious
-     - R2/R1 and R3/R2 to be refitted with the branch in place, Q3's current and R4 from the
-       model's VEB curves (revision B). Not built yet.
-     - To be covered by trimmed_tempco and tempco_typical on the revision B core and by the
-       model's printed fit; listed in signoff/pending (review/S2-S3).
+     - Revision B: Q3 one unit like Q1 on M5, a copy of M1; R4a and R4b 21 units; R2/R1
+       refitted from 10.74 to 10.43 (R2 60 units, R1 5.75) with the branch in place and R3
+       fixed at 28 1/3 units, so the nominal part trims to code 14. The first sweep, with a
+       small M5, left 10-12 ppm/C (doc/failures.md). The model's fit prints eta 5.65, the rule's
+       R4 of 12.9 units and candidates down to 1 ppm/C; R4 stays at 21 units for the error gain
+       (README, "Revision B").
+     - Own row tempco_curvature (at most 8 ppm/C), Run B: 6.38 ppm/C at tt (revision A 16.1).
+       trimmed_tempco, Run B: 43.2-49.2 ppm/C worst a corner, limit 80. Run K: the fit
+       predicts the circuit at 6.38 ppm/C. Planted fault bias_m5_double (M5 at twice M1)
+       caught by tempco_curvature in Run B (117.6 ppm/C on the schematic blocks).
    * - S3. Q3 outside the pnp array or its bias outside the mirror's centroid puts about
        50 mV times the ratio error of PTAT on VREF, and R4 raises the error gain from 6.1 to
        about 10.
      - serious
-     - Q3 in cr_pnp8's array and its bias in cr_mirror's centroid; spread and trim range
-       re-budgeted with the higher gain (revision B). Not built yet. The buffer's offset (S1)
-       already widened the trim codes of the 20 samples to 2-18 at two corners, so the range
-       has less room for the higher gain than the review assumed.
-     - To be covered by the trim rows over 20 samples at five corners and the model's
-       1,000-part record; listed in signoff/pending (review/S2-S3).
+     - Q3 in cr_pnp8's array in place of the dummy at the middle of the top row (Q1 and the
+       Q2 group keep their common centre); R4a and R4b on cr_res's centroid; M5 the same
+       device as M1-M3 in the schematic, its common centroid waiting for the drawn cr_mirror.
+       The error gain came out at 8.9; the LSB went from 1/8 to 1/6 unit and R3 fixed to
+       28 1/3 units, after a first run with the range too low (doc/failures.md).
+     - trim_in_range, trimmed_accuracy and trimmed_tempco over 20 samples at five corners,
+       Run B: 100 of 100 in range at codes 9-24, worst 0.312 % and 49.2 ppm/C. cr_pnp8's row
+       pnp8_q3_match (Q3 against Q1, drawn) in signoff/cr_pnp8.toml. The model's 1,000-part
+       record (doc/model_records.md). The drawn mirror stays in signoff/pending (review/S4-S5).
    * - S4. A second top level cannot be built on cacheref_core, a macro drawn as one cell has
        no place to open the loop, and metal-3 straps would cross the MIM plates.
      - serious

@@ -1,42 +1,48 @@
 # cacheref
 
 cacheref is a 0.600 V current-mode bandgap reference (the Banba topology) for SKY130, built as a
-hard macro on the 1.8 V devices of sky130A. It draws about 3.8 uA from a 1.62-1.98 V supply,
+hard macro on the 1.8 V devices of sky130A. It draws about 3.9 uA from a 1.62-1.98 V supply,
 works from -20 to 85 C into a 2 pF load, and is trimmed once at 27 C with a 5-bit code on static
 pins. It feeds the retention regulator of SRAM caches that stay on while the cores sleep, so it
-has no enable and must start by itself from any supply ramp.
+has no enable and must start by itself from any supply ramp. This is revision B, with a
+curvature-corrected core; revision A, the first-order core, is kept as history below.
 
 ```
- VDD ──┬──────────┬──────────┬──────────┬──────────┐
-     M0 diode    M1         M2         M3        M4 tail        cr_mirror
-      │ G        │ A        │ B        │ VREF     │ TAIL
-      │    ┌─────┴────┐ ┌───┴──────┐   ├── R3 fixed ── S4..S0   cr_res (segments)
-      │    │ Q1   R2a │ │ R1  R2b  │   │             │ │ │ │ │  cr_trim: NMOS switches,
-      │    │ x1       │ │ │        │   │             TRIM4..0    one inverter a bit
-      │    │          │ │ Q2 x8    │   └── cr_filter (10 pF)
-      │    └──────────┘ └──────────┘                            cr_pnp8: 1:8 pnp array
+ VDD ──┬──────────┬──────────┬──────────┬──────────┬──────────┐
+     M0 diode    M1         M2         M3        M5 bias    M4 tail        cr_mirror
+      │ G        │ A        │ B        │ VREF     │ C        │ TAIL
+      │    ┌─────┴────┐ ┌───┴──────┐   │          │
+      │    │ Q1   R2a │ │ R1  R2b  │   │     R4a A─┤─R4b B    cr_res (R4a, R4b to C)
+      │    │ x1       │ │ │        │   │          Q3 x1       cr_pnp8: Q1, Q2 x8, Q3
+      │    │          │ │ Q2 x8    │   ├── R3 fixed ── S4..S0   cr_res (segments)
+      │    └──────────┘ └──────────┘   │             │ │ │ │ │  cr_trim: NMOS switches,
+      │                                │             TRIM4..0    one inverter a bit
+      │                                └── cr_filter (10 pF)
   cr_amp: lvt PMOS pair (INP = B, INN = A) -> X -> NMOS stage 2 sinks M0 (GAMP = G)
           Miller Cc from G to S, the source of a common-gate PMOS PK into X; PK's gate K
           sits on a diode from VDD, so S and G both follow VDD
   cr_startup: while VREF is low, pulls G down and B down; lets go above about 0.4 V
 ```
 
-The mirror forces equal currents into A, B and VREF, and the amplifier holds A = B, so
-VREF = (R3/R2) (VEB1 + (R2/R1) VT ln 8). All resistors are units of one res_high_po strip, so VREF
-depends on ratios only. The mirror gate is referred to VDD (the amplifier's second stage sinks a
-diode-connected master). The Miller capacitor runs from the gate to S, the low-impedance source of
-a common-gate PMOS that feeds the first stage's output X (compensation through a current buffer).
-S and the gate both follow VDD, so a supply step moves no charge through the capacitor: a 100 mV
-step with 1 us edges moves VREF by under 0.5 %, where the first cut, with the capacitor on X,
-dipped 12-14 %.
+The mirror forces equal currents into A, B and VREF, and the amplifier holds A = B, so to first
+order VREF = (R3/R2) (VEB1 + (R2/R1) VT ln 8 + (R2/R4) (VEB1 - VEB3)). All resistors are units of
+one res_high_po strip, so VREF depends on ratios only. Q3, a unit like Q1, runs on M5, a copy of
+M1 whose current (VREF / R3) is nearly flat in temperature, while Q1's current is nearly PTAT;
+so VEB1 - VEB3 carries VT ln(T/T0) with no curvature of its own, and (VEB1 - VEB3) / R4, drawn
+from A and B through R4a and R4b, cancels the curvature of VEB1 / R2 (Malcovati's correction;
+R4 also takes a linear part, so R2/R1 was refitted with the branch in place). The mirror gate
+is referred to VDD (the amplifier's second stage sinks a diode-connected master). The Miller
+capacitor runs from the gate to S, the low-impedance source of a common-gate PMOS that feeds
+the first stage's output X (compensation through a current buffer). S and the gate both follow
+VDD, so a supply step moves no charge through the capacitor.
 
 ## Results
 
-Figures from `signoff run signoff/cacheref.toml` on commit d01877b (Run U, SIGNOFF OPEN: every
-locked row met at all five corners, the three planted faults caught; open is only the own row
-startup_margin, listed in signoff/pending). The drawn core, cr_pnp8 and cr_res, ran extracted
-from its layout (capacitance); cr_mirror, cr_amp, cr_trim, cr_startup and cr_filter ran from
-their schematics. signoff labels such a figure "on the schematic" because some blocks are
+Figures from `signoff run signoff/cacheref.toml` on commit 69bca77 (Run B, revision B, SIGNOFF
+OPEN: every locked row met at all five corners, the four planted faults caught; open is only the
+own row startup_margin, listed in signoff/pending). The drawn core, cr_pnp8 and cr_res, ran
+extracted from its layout (capacitance); cr_mirror, cr_amp, cr_trim, cr_startup and cr_filter ran
+from their schematics. signoff labels such a figure "on the schematic" because some blocks are
 schematics; the column "netlist" below says which. Trim rows use 20 fixed-seed mismatch samples
 at each corner. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C),
 fast_hot (ff, 1.98 V, 85 C, low R and C), skew_fs_cold (fs: slower NMOS, faster PMOS, 1.62 V,
@@ -44,82 +50,117 @@ fast_hot (ff, 1.98 V, 85 C, low R and C), skew_fs_cold (fs: slower NMOS, faster 
 
 | row | limit | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot | netlist |
 |---|---|---|---|---|---|---|---|
-| supply current (tt only) | <= 5 uA | 3.83 | | | | | schematic and extracted core |
+| supply current (tt only) | <= 5 uA | 3.88 | | | | | schematic and extracted core |
 | trim code in range | 1 | 20 of 20 | 20 of 20 | 20 of 20 | 20 of 20 | 20 of 20 | extracted core |
-| trimmed VREF error at 27 C, % | <= 0.4 | 0.289 | 0.270 | 0.274 | 0.236 | 0.278 | extracted core |
-| trimmed tempco, -20..85 C, ppm/C | <= 80 | 33.6 | 35.5 | 31.7 | 35.1 | 30.8 | extracted core |
-| PSRR, DC to 1 kHz, dB | >= 40 | 55.1 | 52.5 | 56.3 | 54.3 | 54.4 | extracted core |
-| phase margin, deg | >= 55 | 74.2 | 78.2 | 70.8 | 74.8 | 74.3 | extracted core |
-| start-up, 1 us / 10 us / 1 ms ramps, us | <= 200 | 123.1 | 170.7 | 92.5 | 126.9 | 128.9 | schematic and extracted core |
-| VREF at typical, trimmed, % | <= 0.4 | 0.074 | | | | | schematic and extracted core |
-| VREF at every corner, trimmed, % | <= 0.4 | 0.074 | 0.176 | 0.058 | 0.200 | 0.210 | schematic and extracted core |
-| model against transistors, trimmed VREF over -20..85 C, mV | <= 1 | 0.0010 | 0.0010 | 0.0009 | 0.0009 | 0.0012 | model and extracted core |
-| noise at 1 kHz (stretch), uV/rtHz | <= 2 | **2.25, missed** | **2.11, missed** | **2.41, missed** | 1.94 | **2.84, missed** | extracted core |
-| trimmed tempco at typical (stretch), ppm/C | <= 30 | 16.1 | | | | | extracted core |
-| supply step, 100 mV with 1 us edges (own row), % | <= 2 | 0.40 | 0.42 | 0.41 | 0.43 | 0.39 | schematic and extracted core |
-| start-up within 100 us at 1.62, 1.8 and 1.98 V (own row), us | <= 100 | **138.5, missed** | **170.7, missed** | **110.0, missed** | **126.9, missed** | **148.2, missed** | schematic and extracted core |
-| start-up with +-6 mV input error, codes 0 and 31 (own row), us | <= 200 | 129.7 | 177.6 | 96.7 | 132.7 | 135.3 | schematic and extracted core |
-| start-up at both supply ends (own row), us | <= 200 | 138.5 | 170.7 | 110.0 | 126.9 | 148.2 | schematic and extracted core |
-| start-up at 1.8 V, both temperature ends (own row), us | <= 200 | 123.1 | 155.4 | 98.6 | 113.3 | 137.8 | schematic and extracted core |
+| trimmed VREF error at 27 C, % | <= 0.4 | 0.296 | 0.307 | 0.297 | 0.312 | 0.285 | extracted core |
+| trimmed tempco, -20..85 C, ppm/C | <= 80 | 46.7 | 49.2 | 43.2 | 46.5 | 44.1 | extracted core |
+| PSRR, DC to 1 kHz, dB | >= 40 | 50.6 | 48.3 | 51.9 | 50.0 | 49.9 | extracted core |
+| phase margin, deg | >= 55 | 67.7 | 71.3 | 64.7 | 68.5 | 68.0 | extracted core |
+| start-up, 1 us / 10 us / 1 ms ramps, us | <= 200 | 102.2 | 131.2 | 77.9 | 105.4 | 105.6 | schematic and extracted core |
+| VREF at typical, trimmed, % | <= 0.4 | 0.061 | | | | | schematic and extracted core |
+| VREF at every corner, trimmed, % | <= 0.4 | 0.061 | 0.176 | 0.093 | 0.202 | 0.245 | schematic and extracted core |
+| model against transistors, trimmed VREF over -20..85 C, mV | <= 1 | 0.0014 | 0.0013 | 0.0012 | 0.0012 | 0.0016 | model and extracted core |
+| noise at 1 kHz (stretch), uV/rtHz | <= 2 | **3.33, missed** | **3.12, missed** | **3.59, missed** | **2.91, missed** | **4.11, missed** | extracted core |
+| trimmed tempco at typical (stretch), ppm/C | <= 30 | 6.38 | | | | | extracted core |
+| trimmed tempco at typical, curvature-corrected core (own row), ppm/C | <= 8 | 6.38 | | | | | extracted core |
+| supply step, 100 mV with 1 us edges (own row), % | <= 2 | 0.54 | 0.56 | 0.54 | 0.58 | 0.52 | schematic and extracted core |
+| start-up within 100 us at 1.62, 1.8 and 1.98 V (own row), us | <= 100 | **115.1, missed** | **131.2, missed** | 95.5 | **105.4, missed** | **126.9, missed** | schematic and extracted core |
+| start-up with +-6 mV input error, codes 0 and 31 (own row), us | <= 200 | 109.2 | 139.5 | 82.6 | 111.3 | 113.1 | schematic and extracted core |
+| start-up at both supply ends (own row), us | <= 200 | 115.1 | 131.2 | 95.5 | 105.4 | 126.9 | schematic and extracted core |
+| start-up at 1.8 V, both temperature ends (own row), us | <= 200 | 102.2 | 124.6 | 84.6 | 95.7 | 113.2 | schematic and extracted core |
 | trim switch on-resistance (own row), Ohm | <= 40 | 29.0 | 34.4 | 27.5 | 32.9 | 26.6 | schematic |
 
 Each cell is the worst over that corner's runs. The supply-step row holds the settled macro at
 code 16 with its trim pins tied in the VDD domain, steps VDD by 100 mV with 1 us edges, holds
 200 us and steps back, down and back and up and back wherever 1.62-1.98 V allows, and reads the
 largest change of VREF from its value before the first edge until 200 us after the last edge.
-The first cut dipped 11.9-14.3 % there (`signoff sim ... supply_step` at each corner on commit
-7733698); doc/failures.md gives the cause and the fix, a current buffer between the Miller
-capacitor and the first stage.
 
-The start-up figures are all on the 1 us and 10 us ramps; the 1 ms ramps settle before VDD
-reaches 1.62 V at every corner. The buffer's gate bias starts at VDD and takes about 110 us to
-settle, and until then the start-up fires several times (doc/startup.png). That keeps the own
-row startup_margin (100 us, half the specification's 200) open; its three recorded attempts are
-in doc/failures.md. The stretch noise row is now missed at four corners (it gates nothing): the
-pair's tail was halved with Cc, and the amplifier makes 57-70 % of the noise at 1 kHz.
+### Revision B: the curvature-corrected core
 
-| figure | first cut (Run T on 48b3ed3) | now (Run U on d01877b) |
+The first-order core (revision A) trimmed to 16.1 ppm/C at tt: VEB carries about 1 mV of
+curvature over -20..85 C that no trim of R3 removes. Revision B adds Q3 (one unit like Q1, in
+cr_pnp8's array in place of a dummy), its bias M5 (a copy of M1 in cr_mirror) and R4a, R4b
+(21 units each in cr_res, on the strip's centroid) from A and B to Q3's emitter C, with R2a and
+R2b at 60 units, R1 at 5.75 and R3 at 28 1/3 refitted around them; every current of the core is
+1/1.18 of revision A's, so that M5's copy still leaves the supply under 5 uA. The trimmed
+tempco of the nominal part at tt is 6.38 ppm/C (own row tempco_curvature, at most 8).
+
+The fit is a command of the model, `make fit` (`signoff sim signoff/cacheref.toml fit --corner
+tt --schematic`, cacheref/fit.py), which runs the blocks at tt over -20..85 C and prints: eta
+5.65 and V_G0 1.109 V from Q1 at a fixed current; Q1's current going as T^0.53 and Q3's as
+T^-0.33 at the core's own currents; R4 = R2/(eta - 1) = 12.9 units by the first-order rule, 10.1
+with the measured orders; the circuit's values predicted at 6.38 ppm/C (the macro gives 6.38);
+and the best of 1,365 candidates in the model, 0.98 ppm/C at R4 14 units with M5 twice M1, or
+2.9 ppm/C at R4 11 units with M5 as drawn. Those candidates were not taken: R4 lowers Z_B - Z_A,
+so the gain from an input error to VREF, 6.1 in revision A, is 8.9 at R4 21 units and, estimated
+from the exploration sweeps, about 11 at 11 units, and M5 at twice M1 takes the supply at
+the worst crossing past 5 uA. At R4 21 units the 100 samples of Run B trim at codes 9 to 24 of
+0 to 31 (the nominal part at 14); doc/failures.md records the attempts that set these values.
+
+The planted fault tests/faults/bias_m5_double.patch (M5 drawn at twice M1's width) is caught by
+tempco_curvature (117.6 ppm/C at tt on the schematic blocks).
+
+Revision A, the first-order core, as signed off in Run U (`signoff run signoff/cacheref.toml` on
+d01877b, the same corners and samples, the same netlist labels):
+
+| figure | revision A (Run U, d01877b) | revision B (Run B, 69bca77) |
 |---|---|---|
-| supply step, worst of five corners, % | 14.3 (`signoff sim` on 7733698) | 0.43 |
-| start-up, worst of the start-up rows, us | 197.6 | 177.6 |
-| phase margin, least, deg | 59.2 | 70.8 |
-| supply current at tt, uA | 4.09 | 3.83 |
-| untrimmed VREF at code 0, one sigma at tt, % | 0.94 | 1.94 |
-| trim codes of the 100 samples | 10-17 | 2-19 |
-| noise at 1 kHz, tt, uV/rtHz | 1.80 | 2.25 |
+| trimmed tempco at tt, nominal part, ppm/C | 16.1 | 6.38 |
+| trimmed tempco, worst of 100 samples, ppm/C | 35.5 | 49.2 |
+| trimmed VREF error at 27 C, worst of 100 samples, % | 0.289 | 0.312 |
+| supply current at tt, uA | 3.83 | 3.88 |
+| PSRR, least, dB | 52.5 | 48.3 |
+| phase margin, least, deg | 70.8 | 64.7 |
+| supply step, worst, % | 0.43 | 0.58 |
+| start-up, worst of the locked row, us | 170.7 | 131.2 |
+| start-up with an input error, worst, us | 177.6 | 139.5 |
+| gain from an input error to VREF (model) | 6.13 | 8.89 |
+| untrimmed VREF at code 0, one sigma at tt, % | 1.94 | 2.06 |
+| trim step (LSB), share of nominal R3 | 1/8 unit, 0.5 % | 1/6 unit, 0.54 % |
+| trim codes of the 100 samples (nominal part) | 2-19 (13) | 9-24 (14) |
+| noise at 1 kHz, tt, uV/rtHz | 2.25 | 3.33 |
+| cr_res area, um2 | 14621 | 25922 |
 
-The drawn blocks, each signed off alone (SIGNOFF PASS, commit 48b3ed3; the same on ff94ed8; no
-file of theirs has changed since):
+The noise rose with the error gain: the amplifier makes 66-78 % of it (the model bench's
+shares in Run B), and its input noise reaches VREF 1.45 times harder. The trimmed tempco of the
+worst sample grew by 1.39 times, near the gain's ratio; the model's records split it by source
+(doc/model_records.md).
 
-| block | configuration | DRC, LVS | row on the block alone | area |
+The first cut's figures (Run T on 48b3ed3), before the supply-step repair, are in
+doc/design_review.rst.
+
+The drawn blocks, each signed off alone (`signoff run signoff/cr_pnp8.toml` and
+`signoff run signoff/cr_res.toml`, SIGNOFF PASS on 69bca77):
+
+| block | configuration | DRC, LVS | rows on the block alone | area |
 |---|---|---|---|---|
-| cr_pnp8, 1:8 pnp array | signoff/cr_pnp8.toml | clean (KLayout and Magic), match | emitter drop against nine separate kit devices: -1.2e-5 uV (limit +-20 uV) | 1053.7 um2 |
-| cr_res, res_high_po array | signoff/cr_res.toml | clean (KLayout and Magic), match | resistor ratios against the unit counts: 1.1e-5 ppm worst (limit 100 ppm) | 14621 um2 |
+| cr_pnp8, 1:8 pnp array and Q3 | signoff/cr_pnp8.toml | clean (KLayout and Magic), match | emitter drop Q1 against the Q2 group, and Q3 against Q1, each against separate kit devices (limits +-20 uV) | 1053.7 um2 |
+| cr_res, res_high_po array | signoff/cr_res.toml | clean (KLayout and Magic), match | resistor ratios against the unit counts, R4a/R2a and R4b/R4a included (limit 100 ppm) | 25922 um2 |
 
 The planted layout fault (tests/faults/pnp8_strap_open.patch: one Q2 emitter strap left off in
-layout/cr_pnp8.tcl) is caught by LVS and by the cr_pnp8 row. Of the macro's three planted
+layout/cr_pnp8.tcl) is caught by LVS and by the cr_pnp8 row. Of the macro's four planted
 circuit faults, tests/faults/startup_pullup_gate.patch is caught by the supply-current row (its
 bench finds no working state), tests/faults/mirror_m3_short.patch (M3 of cr_mirror one L 10
 device in place of the two-high stack, which doubles I3/I1 as the model reads it) by
-vref_typical, and tests/faults/compensation_on_x.patch (the Miller capacitor's far plate back on
-X) by supply_step (21.0 % at tt in Run W, doc/review_runs.md).
+vref_typical, tests/faults/compensation_on_x.patch (the Miller capacitor's far plate back on X)
+by supply_step, and tests/faults/bias_m5_double.patch by tempco_curvature.
 
 ![Layout of cr_pnp8](doc/cr_pnp8_layout.png)
 ![Layout of cr_res](doc/cr_res_layout.png)
 
-Before trim, VREF at code 0 spreads by 1.94 % one sigma over the 20 samples at tt (1.92-1.97 %
-at the other corners) around 0.564 V, and the nominal part trims to code 13 at every corner;
-the samples use codes 2 to 19. The spread doubled with the buffer: its source and sink
-currents mismatch into an input offset of 1.72 mV one sigma (0.76 mV before), which reaches
-VREF with a gain of 6.1 (doc/failures.md, "Amplifier offset of the buffered compensation").
-VREF at code 31 is 1.167 times VREF at code 0, so a part stays in range while its untrimmed
-VREF lies between 8.3 % below and 6.9 % above the nominal part's (the trim table in
-doc/datasheet.md); the model's 1,000 parts a corner all trim in range (doc/model_records.md).
+Before trim, VREF at code 0 spreads by 2.06 % one sigma over the 20 samples at tt (2.03-2.09 %
+at the other corners) around 0.549 V, and the nominal part trims to code 14 at every corner;
+the samples use codes 9 to 24. Most of the spread is the amplifier's input offset (1.72 mV one
+sigma since the buffered compensation, doc/failures.md), which reaches VREF with a gain of 8.9.
+VREF at code 31 is 1.180 times VREF at code 0, so a part stays in range while its untrimmed
+VREF lies between 8.4 % below and 8.1 % above the nominal part's (the trim table in
+doc/datasheet.md); the model's records over 1,000 parts a corner are in doc/model_records.md.
 
 ![Trimmed VREF against temperature at each corner](doc/vref_temp.png)
 
-The curves are the trim bench's temperature sweeps from the `signoff run` above (extracted core),
-plotted by `make plots`: each nominal part and its 20 mismatch samples, trimmed at 27 C.
+The curves are the trim bench's temperature sweeps of revision B (extracted core), plotted by
+`make plots`: each nominal part and its 20 mismatch samples, trimmed at 27 C, with revision A's
+nominal part at tt dashed beside them.
 
 The trimmed-error rows take the worst of 1.62, 1.8 and 1.98 V after a single trim at 1.8 V with
 the tester's meter on VREF. The crossings of supply, temperature, process skews and passives
@@ -128,10 +169,10 @@ that no locked corner holds are recorded, failures too, in doc/crossings.md (`ma
 The macro holds no logic (the trim pins are static levels), so it has no logic bench or digital
 flow. The datasheet, with the curves of PSRR, start-up and noise at the five corners and the
 trim table, is [doc/datasheet.md](doc/datasheet.md). The open items (startup_margin, the stretch
-noise row, and the review findings that wait for later stages) are listed in signoff/pending,
-which CI prints. Design
-failures met so far are in doc/failures.md, and the review findings with the runs that cover
-them in doc/design_review.rst (run outputs of the review variants: doc/review_runs.md).
+noise row, and the review findings that wait for the drawn blocks) are listed in
+signoff/pending, which CI prints. Design failures met so far are in doc/failures.md, and the
+review findings with the runs that cover them in doc/design_review.rst (run outputs of the
+review variants: doc/review_runs.md).
 
 ## Running it
 
@@ -179,12 +220,13 @@ trims) and the model bench take most of it. Two clones run side by side took 55 
 
 ## Trim
 
-The code k = TRIM4..TRIM0 adds k steps of 1/8 unit (0.5 % of nominal R3) to R3, so VREF rises with
-k; k = 0 is 8 % under nominal and k = 31 is 7.5 % over. Production trim measures VREF at 27 C and
-1.8 V at codes 0 and 31 with a meter of at least 5 GOhm and at most 0.1 nA leakage, predicts the
-code from the step with the switches' on-resistance, measures the codes either side, and keeps the
-closest. A closed switch leaves its on-resistance in R3, so each set bit is about 35 uV short of
-binary at tt.
+The code k = TRIM4..TRIM0 adds k steps of 1/6 unit (0.54 % of nominal R3) to R3, so VREF rises
+with k; k = 0 is 7.5 % under nominal and k = 31 is 9.1 % over. Production trim measures VREF at
+27 C and 1.8 V at codes 0 and 31 with a meter of at least 5 GOhm and at most 0.1 nA leakage,
+predicts the code from the step with the switches' on-resistance, measures the codes either
+side, and keeps the closest. A closed switch leaves its on-resistance in R3, so each set bit is
+a little short of binary. Revision A's step was 1/8 unit (0.5 %); the higher error gain of
+revision B needed the wider range (doc/failures.md).
 
 ## Model
 
@@ -194,41 +236,52 @@ every number in it comes from a run of one block alone at the core's own levels
 
 | quantity | block run |
 |---|---|
-| emitter current against emitter voltage of Q1 and of the eight Q2 | cr_pnp8 (extracted), emitters swept |
-| R2a, R2b, R1, R3 and the five segments | cr_res (extracted), every node held at the core's level |
+| emitter current against emitter voltage of Q1, of the eight Q2 and of Q3 | cr_pnp8 (extracted), emitters swept |
+| R2a, R2b, R1, R4a, R4b, R3 and the five segments | cr_res (extracted), every node held at the core's level |
 | each switch's conductance at the code | cr_trim, the core's current down the chain, segments as ideal resistors |
-| I1, I2, I3 against VSD | cr_mirror, gate set where M1 carries the core's current |
+| I1, I2, I3 and I5 against VSD | cr_mirror, gate set where M1 carries the core's current |
 | input offset V_os | cr_amp, GAMP held at the mirror gate, TAIL fed with M4's current; V_os is where stage 2 sinks M0's current |
 | noise densities at 1 kHz | .noise of cr_amp (input), cr_mirror (drains) and cr_pnp8 (emitters) |
+
+Node C, Q3's emitter, is solved with the others: I5 + (V_A - V_C)/R4a + (V_B - V_C)/R4b is
+Q3's emitter current at V_C, and the R4 currents join the node equations of A and B.
 
 The model bench (`signoff sim signoff/cacheref.toml model --corner C`) trims the macro with the
 product procedure at 27 C and 1.8 V, sweeps it at the corner's supply from -20 to 85 C, runs the
 blocks until the levels hold, and compares the model with the macro at the code that the macro
-chose. The figures below are from the model bench's logs in Run U (d01877b) above
+chose. The figures below are from the model bench's logs in Run B (69bca77) above
 (extracted cr_pnp8 and cr_res; `signoff sim signoff/cacheref.toml model --corner C` gives the
 same one corner at a time):
 
 | figure | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot |
 |---|---|---|---|---|---|
-| largest model - macro difference, -20..85 C, mV | 0.0010 | 0.0010 | 0.0009 | 0.0009 | 0.0012 |
-| code, macro and model's own trim | 13, 13 | 13, 13 | 13, 13 | 13, 13 | 13, 13 |
-| tempco at that code, model and macro, ppm/C | 16.06, 16.06 | 17.93, 17.92 | 14.79, 14.78 | 15.48, 15.48 | 16.23, 16.22 |
-| V_EB1 and dV_EB at 27 C, mV | 658.4, 54.45 | 659.6, 54.48 | 657.3, 54.41 | 659.2, 54.46 | 656.4, 54.41 |
-| V_os at 27 C, mV, and its gain to VREF | -0.059, 6.13 | -0.079, 6.13 | -0.056, 6.13 | 0.002, 6.13 | -0.139, 6.13 |
-| I3/I1 at 27 C | 1.00084 | 1.00089 | 1.00078 | 1.00085 | 1.00082 |
-| noise at 1 kHz, model and macro .noise, uV/rtHz | 2.25, 2.25 | 2.12, 2.11 | 2.42, 2.41 | 1.94, 1.94 | 2.84, 2.84 |
-| largest noise shares | amp 64 %, Q1 19 %, Q2 10 % | amp 59 %, Q1 22 %, Q2 12 % | amp 70 %, Q1 16 %, Q2 8 % | amp 66 %, Q1 16 %, Q2 9 % | amp 57 %, Q1 26 %, Q2 12 % |
+| largest model - macro difference, -20..85 C, mV | 0.0014 | 0.0013 | 0.0012 | 0.0012 | 0.0016 |
+| code, macro and model's own trim | 14, 14 | 14, 14 | 14, 14 | 14, 14 | 14, 14 |
+| tempco at that code, model and macro, ppm/C | 6.38, 6.38 | 5.93, 5.92 | 7.50, 7.50 | 5.20, 5.20 | 8.72, 8.72 |
+| V_EB1 and dV_EB at 27 C, mV | 653.4, 54.46 | 654.6, 54.50 | 652.3, 54.42 | 654.2, 54.48 | 651.4, 54.41 |
+| V_C (Q3's emitter) at 27 C, model and macro, mV | 670.16, 670.15 | 671.36, 671.36 | 669.06, 669.06 | 670.93, 670.93 | 668.14, 668.14 |
+| V_os at 27 C, mV, and its gain to VREF | -0.030, 8.89 | -0.033, 8.89 | -0.034, 8.90 | 0.028, 8.89 | -0.095, 8.90 |
+| I3/I1 and I5/I1 at 27 C | 1.00084, 0.99973 | 1.00090, 0.99972 | 1.00079, 0.99975 | 1.00085, 0.99973 | 1.00083, 0.99974 |
+| noise at 1 kHz, model and macro .noise, uV/rtHz | 3.34, 3.33 | 3.14, 3.12 | 3.59, 3.59 | 2.92, 2.91 | 4.12, 4.11 |
+| largest noise shares | amp 73 %, Q1 16 %, Q2 6 % | amp 68 %, Q1 19 %, Q2 8 % | amp 78 %, Q1 13 %, Q2 5 % | amp 75 %, Q1 14 %, Q2 6 % | amp 66 %, Q1 22 %, Q2 8 % |
+
+The tempco column is the nominal part at each corner's own supply; only tt's is a row
+(tempco_curvature and the stretch tempco_typical). Revision A's model bench in Run U gave
+0.0009-0.0012 mV, codes 13, tempcos of 14.8-17.9 ppm/C and an offset gain of 6.13.
 
 The noise is taken where benches/noise.sp runs (code 16, the corner's temperature and supply).
 The transfer of each source to VREF is the derivative of the solved VREF, so the loop is taken as
 ideal at 1 kHz, and M0 and stage 2, which move all branches together, are left out. The kit's
 W3p40 pnp carry 1/f noise six to ten times their shot noise at 1 kHz, so the array makes up
-24-38 % of the total; the amplifier, with half its former tail current, makes most of the rest.
+18-30 % of the total; the amplifier makes most of the rest, its input noise reaching VREF with
+the gain of 8.9.
 
-At 27 C the bench also prints the first-order form, VREF = (R3/R2)(V_EB1 + (R2/R1) dV_EB)
-with the measured V_EB1 and dV_EB (0.60021 V at tt, code 13), beside the full solution
-(0.60038 V); the difference is the offset and M3's VSD (I3/I1 of 1.0008).
-The block benches `mirror` (m2_ratio, m3_ratio, m3_slope_pct_v) and `amp_offset` (vos_mv)
+At 27 C the bench also prints the first-order form, VREF = (R3/R2)(V_EB1 + (R2/R1) dV_EB +
+(R2/R4)(V_EB1 - V_EB3)) with the measured drops: 0.33398 + 0.29046 - 0.02447 = 0.59997 V at tt,
+code 14, beside the full solution (0.60026 V); the difference is the offset and M3's VSD (I3/I1
+of 1.0008). The R4 term is negative at 27 C: Q3 runs at about twice Q1's current density, so
+V_EB3 lies 16.8 mV above V_EB1 and R4a, R4b carry current from C into A and B.
+The block benches `mirror` (m2_ratio, m3_ratio, m5_ratio, m3_slope_pct_v) and `amp_offset` (vos_mv)
 run the same blocks on their own, one mismatch sample a run, for the model's sigmas.
 
 The model's records over 1,000 parts a corner (`make model-records`, doc/model_records.md) give
