@@ -1,10 +1,12 @@
 # cacheref datasheet
 
 cacheref is a 0.600 V current-mode bandgap reference (Banba topology), a hard macro on the
-1.8 V devices of sky130A. It draws about 3.8 uA from a 1.62-1.98 V supply, works from -20 to
+1.8 V devices of sky130A. It draws about 3.9 uA from a 1.62-1.98 V supply, works from -20 to
 85 C into a 2 pF load and is trimmed once at 27 C with a 5-bit code on static pins. It is meant
 for the retention regulator of SRAM caches that stay on while the cores sleep, so it has no
-enable pin and starts by itself from any supply ramp.
+enable pin and starts by itself from any supply ramp. This datasheet is for revision B, whose
+core is curvature-corrected (a third pnp Q3 on a flat bias and R4a, R4b from A and B to its
+emitter); revision A's figures are kept in the section Revision history.
 
 All figures below are simulations in ngspice. None comes from silicon.
 
@@ -17,8 +19,8 @@ All figures below are simulations in ngspice. None comes from silicon.
 | VREF | output | 0.600 V after trim | reference voltage, for a capacitive load of up to 2 pF (a gate) |
 | TRIM4..TRIM0 | input | static CMOS levels, VSS or VDD | trim code k = TRIM4..TRIM0 in binary; VREF rises with k |
 
-VREF has a DC source impedance of about R3, 667 kOhm. It must see no DC load: 1 nA drawn from
-VREF moves it by about 0.7 mV (0.11 %), and a 10 MOhm meter would read it about 6 % low. The
+VREF has a DC source impedance of about R3, 820 kOhm. It must see no DC load: 1 nA drawn from
+VREF moves it by about 0.8 mV (0.14 %), and a 10 MOhm meter would read it about 8 % low. The
 trim pins drive one small inverter each and must sit at VSS or VDD. They are meant to be tied
 off or driven from fuses or retention flops. Levels between the rails were not simulated.
 
@@ -179,66 +181,65 @@ and at most 0.1 nA leakage on VREF. A 10 MOhm meter reads about 6 % low and give
 code. The procedure is product code (cacheref/trim.py):
 
 1. Measure VREF at codes 0 and 31.
-2. Take the step as (VREF(31) - VREF(0)) / (31 - 5 x 0.0115), where 0.0115 is the switch
-   on-resistance over the step resistor at tt, 27 C.
+2. Take the step as (VREF(31) - VREF(0)) / (31 - 5 x 0.0085), where 0.0085 is the switch
+   on-resistance (about 38 Ohm) over the step resistor (1/6 unit, 4.45 kOhm).
 3. Predict VREF at each code on that line, with the on-resistance of the closed switches,
    and pick the code k nearest 0.600 V.
 4. Measure codes k - 1, k and k + 1 and keep the one nearest 0.600 V.
 
-The procedure refuses a part whose VREF is not a number, lies below 0.5 V (not the working
+The procedure refuses a part whose VREF is not a number, lies below 0.45 V (not the working
 state), whose span from code 0 to 31 is off the design by more than a factor of 2, or whose
 measured codes lie more than two steps off the predicted line. With the measurements in a CSV
 file with the columns code and vref, `python3 -m cacheref.trim FILE.csv` prints the code,
 whether 0.600 V lay in range, and the predicted and measured residuals in percent.
 
-In Run U the procedure trimmed all 100 mismatch samples in range (codes 2 to 19). The worst
-trimmed error was 0.289 % over 1.62, 1.8 and 1.98 V after the single trim at 1.8 V, and the
-prediction lay within 0.023 % of the measured residual in all 105 trims.
+In Run B the procedure trimmed all 100 mismatch samples in range (codes 9 to 24). The worst
+trimmed error was 0.312 % over 1.62, 1.8 and 1.98 V after the single trim at 1.8 V.
 
 ### Untrimmed spread
 
 VREF at code 0 before trim, at 27 C and 1.8 V with the meter on, from the trim bench's logs of
-Run U (the first line of each log under build/signoff/cacheref/spec/trim), 20 mismatch samples
-at each corner. The spread is computed by `make datasheet-plots`.
+Run B (the first line of each sample's log), 20 mismatch samples at each corner.
 
-| corner | mean, V | one sigma, mV | one sigma, % | least, V | greatest, V | codes chosen | trimmed VREF at 27 C, V |
-|---|---|---|---|---|---|---|---|
-| tt | 0.5636 | 10.95 | 1.94 | 0.5462 | 0.5920 | 3-18 | 0.5988-0.6017 |
-| slow_cold | 0.5641 | 11.00 | 1.95 | 0.5469 | 0.5926 | 2-18 | 0.5987-0.6016 |
-| fast_hot | 0.5630 | 10.82 | 1.92 | 0.5455 | 0.5912 | 3-18 | 0.5986-0.6016 |
-| skew_fs_cold | 0.5643 | 11.12 | 1.97 | 0.5465 | 0.5932 | 2-18 | 0.5989-0.6014 |
-| skew_sf_hot | 0.5621 | 10.77 | 1.92 | 0.5451 | 0.5901 | 3-19 | 0.5986-0.6017 |
+| corner | nominal part, V | mean of the samples, V | one sigma, mV | one sigma, % | least, V | greatest, V | codes chosen | trimmed VREF at 27 C, V |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.5549 | 0.5485 | 11.31 | 2.06 | 0.5272 | 0.5696 | 9-24 | 0.5986-0.6015 |
+| slow_cold | 0.5555 | 0.5491 | 11.40 | 2.08 | 0.5275 | 0.5705 | 9-24 | 0.5984-0.6015 |
+| fast_hot | 0.5542 | 0.5479 | 11.14 | 2.03 | 0.5270 | 0.5684 | 10-24 | 0.5984-0.6015 |
+| skew_fs_cold | 0.5557 | 0.5491 | 11.47 | 2.09 | 0.5272 | 0.5702 | 9-24 | 0.5985-0.6016 |
+| skew_sf_hot | 0.5534 | 0.5472 | 11.15 | 2.04 | 0.5268 | 0.5684 | 10-24 | 0.5985-0.6015 |
 
 The samples draw every device of the kit's mismatch model, so the spread holds the
-amplifier's offset, the mirror's ratio errors, the resistor ratios and the pnp array together:
-the kit's combined models give pnp_05v5_W3p40L3p40 IS and BF mismatch (0.13 and 0.45 times
-the sigmas of the W0p68 device), which the samples draw for each of the nine devices. The split of the spread by source, with the amplifier
-offset referred to VREF alone, is in the Model section below. It comes from the model: the
-offset gives 9.8-10.3 mV one sigma at VREF (1.75-1.84 %), about nine tenths of the variance,
-and the mirror's ratios most of the rest.
+amplifier's offset, the mirror's ratio errors (M5 against M1 now among them), the resistor
+ratios and the pnp array together: the kit's combined models give pnp_05v5_W3p40L3p40 IS and
+BF mismatch, which the samples draw for each of the ten devices. The amplifier's input offset
+is 1.72 mV one sigma; it reaches VREF with a gain of 8.9 in revision B (6.1 in revision A,
+the model bench's figure), about 15 mV or 2.6 % of 0.6 V one sigma alone, and the 20 samples
+happen to sit a little lower. The split of the spread by source is in the Model section below.
 
 ## Area
 
 | part | area, um2 | source |
 |---|---|---|
-| cr_pnp8, 1:8 pnp array | 1054 | drawn; `signoff run signoff/cr_pnp8.toml` on ff94ed8, cr_pnp8.area_um2 |
-| cr_res, resistor array with trim segments | 14621 | drawn; `signoff run signoff/cr_res.toml` on ff94ed8, cr_res.area_um2 |
-| cr_mirror, cr_amp, cr_trim, cr_startup, cr_filter | about 20200 | estimate, not drawn |
-| macro | about 35900 (0.036 mm2) | sum, without top-level wiring and pin placement |
+| cr_pnp8, 1:8 pnp array and Q3 | 1054 | drawn; `signoff run signoff/cr_pnp8.toml` on 69bca77, cr_pnp8.area_um2 |
+| cr_res, resistor array with R4a, R4b and the trim segments | 25922 | drawn; `signoff run signoff/cr_res.toml` on 69bca77, cr_res.area_um2 |
+| cr_mirror, cr_amp, cr_trim, cr_startup, cr_filter | about 20900 | estimate, not drawn |
+| macro | about 47900 (0.048 mm2) | sum, without top-level wiring and pin placement |
 
 The estimate sums the device areas in the schematics' netlists (build/netlist/*.spice on
-d01877b) and allows for what a layout adds around them:
+69bca77) and allows for what a layout adds around them:
 
 | devices | drawn area, um2 | factor | estimate, um2 |
 |---|---|---|---|
 | MIM capacitors (Cc in cr_amp 2043, the 10 pF of cr_filter 5000) | 7043 | 1.2, for the border and spacing | 8452 |
-| MOS gates, W x L (cr_amp 3880, cr_mirror 654, cr_startup 143, cr_trim 28) | 4705 | 2.5, for diffusions, contacts, wells and spacing | 11762 |
+| MOS gates, W x L (cr_amp 3940, cr_mirror 854, cr_startup 143, cr_trim 28) | 4965 | 2.5, for diffusions, contacts, wells and spacing | 12412 |
 
-The first cut's estimate (df95d15) was about 0.040 mm2: the replica capacitor and half of Cc
-(4086 um2 of MIM) and Rz went with the buffered compensation.
-
-The MIM capacitors lie between metal 3 and metal 4, so a layout could place them over the
-transistors and save up to about 8500 um2. The estimate does not assume it.
+Revision B added M5 (200 um2 of gate) to cr_mirror, widened ND0-ND2 in cr_amp, and grew cr_res
+from 14621 um2 (160 strips) to 25922 um2 (235 strips: R4a and R4b, R2 at 60 units, the sixth-unit
+segments, and more metal 2 tracks). Revision A's macro estimate was about 0.036 mm2. The plan's
+budget for the whole macro drawn is 0.045 mm2; at 0.048 mm2 the estimate is over it unless the
+MIM capacitors, which lie between metal 3 and metal 4, are placed over the transistors, which
+would save up to about 8500 um2. The estimate does not assume it.
 
 ![Layout of cr_pnp8: 3 x 3 common-centroid pnp array with a dummy ring](cr_pnp8_layout.png)
 
@@ -311,16 +312,47 @@ to within the roughly 16 % uncertainty of a sigma from 20 samples. The model's w
 (2-19), because 1,000 parts reach further into the tails than 20. The model's residual is at
 1.8 V only, while Run U takes the worst of 1.62, 1.8 and 1.98 V.
 
+## Revision history
+
+Revision B (this datasheet) replaced the first-order core with the curvature-corrected one in
+the same macro, pins and configuration. Revision A, the first-order core, was signed off in
+Run U (`signoff run signoff/cacheref.toml` on d01877b, SIGNOFF OPEN with only startup_margin
+open) and its curves in Run D (`make datasheet-runs` on f7c50bc), on the same netlist labels
+(cr_pnp8 and cr_res extracted, the other blocks schematics):
+
+| figure | revision A | revision B | run, revision A |
+|---|---|---|---|
+| R2 / R1 / R3 fixed / R4, units | 51 / 4.75 / 23 / none | 60 / 5.75 / 28 1/3 / 21 | |
+| trim step (LSB) | 1/8 unit, 0.5 % of nominal R3 | 1/6 unit, 0.54 % | |
+| supply current at tt, uA | 3.83 | 3.88 | U |
+| trimmed tempco at tt, nominal part, ppm/C | 16.1 | 6.38 | U |
+| trimmed tempco, worst of 100 samples, ppm/C | 35.5 | 49.2 | U |
+| trimmed VREF error at 27 C, worst of 100 samples, % | 0.289 | 0.312 | U |
+| PSRR, DC to 1 kHz, least, dB | 52.5 | 48.3 | U |
+| phase margin, least, deg | 70.8 | 64.7 | U |
+| start-up, worst, us | 170.7 | 131.2 | U |
+| supply step, worst, % | 0.43 | 0.58 | U |
+| noise at 1 kHz, tt, uV/rtHz | 2.25 | 3.33 | U |
+| gain from an input error to VREF (model bench) | 6.13 | 8.89 | U |
+| untrimmed one sigma at code 0, tt, 20 samples, % | 1.94 | 2.06 | U |
+| trim codes of the 100 samples (nominal part) | 2-19 (13) | 9-24 (14) | U |
+| cr_res area, um2 | 14621 | 25922 | signoff/cr_res.toml on ff94ed8 |
+
+Revision A's tempco curve at tt is drawn dashed beside revision B's in vref_temp.png.
+
 ## What was not run
 
 - The macro as a whole was not laid out or extracted. cr_mirror, cr_amp, cr_trim, cr_startup
-  and cr_filter are schematics with estimated wire loads in every figure here.
+  and cr_filter are schematics with estimated wire loads in every figure here; so M5's place in
+  the mirror's common centroid is not drawn yet.
 - Supply current, PSRR, noise, phase margin and start-up were run on the nominal part at each
   corner, not with mismatch. The start-up rows emulate a +-6 mV amplifier input error instead.
 - The trim table was run at tt only, without mismatch.
 - Noise below 1 Hz (the 0.1-10 Hz band) and above 1 MHz, and PSRR above 1 MHz, were not run.
 - Load steps and trim-pin levels between the rails were not run. Supply steps were run on the
   nominal part at code 16 only, 100 mV with 1 us edges at each corner's own supply.
-- The split of the untrimmed spread by source, the share in range over 1,000 parts and the
-  residual after trim come from the model only, at 27 C and 1.8 V, with the block sigmas from 20
-  mismatch samples a corner. No transistor run holds 1,000 parts.
+- The split of the untrimmed spread and of the trimmed tempco by source, the share in range
+  over 1,000 parts and the residual after trim come from the model only, with the block sigmas
+  from 20 mismatch samples a corner. No transistor run holds 1,000 parts.
+- The fit's candidates (R4 11-14 units, M5 up to twice M1) were run in the model only, not as
+  circuits.

@@ -351,3 +351,14 @@ skew_sf_hot (-20 C, code 0, +6 mV), and at W 6 the 1.8 V and 1.98 V ramps did no
 Fix: W 2, about 8 nA in PD. The phase margin fell from 70.4 to 65.2 degrees at fast_hot, and
 the nominal tempco moved from 7.6 to 8.2 ppm/C (the amplifier's offset drift), which R4a and
 R4b at 21 units, not 20, took back to 6.4 ppm/C.
+
+## Revision B: the trim range of a 1/8-unit step
+
+Not a failed run but an estimate that changed the segments before the first trim run: with
+the error gain near 9 (the exploration sweeps) instead of 6.1, revision A's untrimmed sigma of
+1.94 % would grow to about 2.8 %, and plus or minus three sigma (about 17 %) would not fit in the
+15.5 % that 31 steps of 1/8 unit span over R3; R3 itself grew to about 30 units with the lower
+currents, which took a 1/8-unit step down to 0.41 %. Fix: a step of 1/6 unit (segments 1/6,
+1/3, 2/3, 4/3 and 8/3 unit as groups of units in parallel and series), 0.54 % of nominal R3 and
+a span of 18 %. The trimmed error, which is about half a step plus the supply's share, stays
+under the 0.4 % limit (0.312 % worst in Run B).
