@@ -192,7 +192,8 @@ and the tests of the project's own code and measurements are
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs what is
 missing, runs `make test`, prints the open items and runs `signoff run` on every configuration
-in signoff/. Records too long for CI are make targets: `make crossings` (doc/crossings.md),
+in signoff/. Records too long for CI are make targets: `make fit` (the model's fit of the
+curvature branch, printed), `make crossings` (doc/crossings.md),
 `make review-runs` (doc/review_runs.md), `make model-records` (doc/model_records.md: the
 model's 1,000 parts a corner from block mismatch sigmas, trimmed), `make plots` and `make layout-plots` (doc/*.png), and
 `make datasheet-runs` and `make datasheet-plots` (the curves of doc/datasheet.md). The datasheet
@@ -211,7 +212,7 @@ trims) and the model bench take most of it. Two clones run side by side took 55 
 | spice/cacheref.spice | cacheref_core (loop open between GAMP and GMIR) and the macro cacheref, hand-written |
 | layout/ | Magic Tcl scripts of the drawn cells, cr_pnp8.tcl and cr_res.tcl (`make layout`) |
 | benches/ | ngspice decks and their measurement includes |
-| cacheref/ | the trim procedure (trim.py, `python3 -m cacheref.trim FILE.csv`), the trim bench, the model (model.py, blocks.py) and its bench |
+| cacheref/ | the trim procedure (trim.py, `python3 -m cacheref.trim FILE.csv`), the trim bench, the model (model.py, blocks.py), its bench and its fit (fit.py) |
 | signoff/ | the macro's configuration, its locked limits, the drawn blocks' configurations (cr_pnp8.toml, cr_res.toml) and the open items |
 | crossings/ | the configuration of the crossings run, outside signoff/ so that CI does not run it |
 | scripts/ | netlist generators, the crossings and review-run records, the plot scripts |
