@@ -200,9 +200,13 @@ model's 1,000 parts a corner from block mismatch sigmas, trimmed), `make plots` 
 benches have [[bench]] entries in signoff/cacheref.toml that no row reads, and `signoff run`
 leaves such benches out, so CI does not run them.
 
-CI took 29 minutes (1744 s) on a fresh clone of 4c8ba70 with ../shared beside it, run alone on this
-8-core machine (`.ci/run` with an empty HOME), just under its 30-minute aim; the trim rows (105
-trims) and the model bench take most of it. Two clones run side by side took 55 minutes each.
+CI took 18 minutes (1054 s) on a fresh clone of 1e4e5d5 (revision B) with ../shared beside it
+(`.ci/run` with HOME on a folder that does not exist, so that it makes its own), on this 8-core
+machine while a records run used up to three of the cores; SIGNOFF OPEN for the macro (only
+startup_margin open) and SIGNOFF PASS for cr_pnp8 and cr_res. Revision A's CI took 29 minutes
+(1744 s) alone on the same cores: the trim bench's transient step went from 0.1 us to 0.5 us
+(the same VREF to 0.1 uV at every point of a tt trim), which halves the trim rows and the model
+bench, the two largest parts of CI.
 
 ## Layout of the project
 
