@@ -150,11 +150,14 @@ by supply_step, and tests/faults/bias_m5_double.patch by tempco_curvature.
 
 Before trim, VREF at code 0 spreads by 2.06 % one sigma over the 20 samples at tt (2.03-2.09 %
 at the other corners) around 0.549 V, and the nominal part trims to code 14 at every corner;
-the samples use codes 9 to 24. Most of the spread is the amplifier's input offset (1.72 mV one
-sigma since the buffered compensation, doc/failures.md), which reaches VREF with a gain of 8.9.
-VREF at code 31 is 1.180 times VREF at code 0, so a part stays in range while its untrimmed
-VREF lies between 8.4 % below and 8.1 % above the nominal part's (the trim table in
-doc/datasheet.md); the model's records over 1,000 parts a corner are in doc/model_records.md.
+the samples use codes 9 to 24. Most of the spread is the amplifier's input offset (1.15-1.19 mV
+one sigma in the amp_offset bench), which reaches VREF at code 0 with a gain of 8.2 (8.9 at the
+nominal code). VREF at code 31 is 1.180 times VREF at code 0, so a part stays in range while its
+untrimmed VREF lies between 8.4 % below and 8.1 % above the nominal part's (the trim table in
+doc/datasheet.md). The model's records (`make model-records` on fe0589b, doc/model_records.md)
+trim all of 1,000 parts a corner in range, at codes 3 to 27, with an untrimmed sigma of
+1.90-2.04 % and a trimmed tempco of 27.8-32.8 ppm/C at worst, of which about three quarters is
+slope (half of that the amplifier's offset) and one quarter curvature.
 
 ![Trimmed VREF against temperature at each corner](doc/vref_temp.png)
 
@@ -289,6 +292,7 @@ V_EB3 lies 16.8 mV above V_EB1 and R4a, R4b carry current from C into A and B.
 The block benches `mirror` (m2_ratio, m3_ratio, m5_ratio, m3_slope_pct_v) and `amp_offset` (vos_mv)
 run the same blocks on their own, one mismatch sample a run, for the model's sigmas.
 
-The model's records over 1,000 parts a corner (`make model-records`, doc/model_records.md) give
-an untrimmed spread of about 1.8-1.9 % one sigma against 1.92-1.97 % on the 20 transistor samples,
-nearly all of it the amplifier's offset (1.7-1.8 % of VREF); every part trims in range.
+The model's records over 1,000 parts a corner (`make model-records` on fe0589b,
+doc/model_records.md) give an untrimmed spread of 1.90-2.04 % one sigma against 2.03-2.09 % on
+the 20 transistor samples of Run B, most of it the amplifier's offset (1.72-1.81 % of VREF);
+every part trims in range, at codes 3 to 27.

@@ -213,9 +213,10 @@ The samples draw every device of the kit's mismatch model, so the spread holds t
 amplifier's offset, the mirror's ratio errors (M5 against M1 now among them), the resistor
 ratios and the pnp array together: the kit's combined models give pnp_05v5_W3p40L3p40 IS and
 BF mismatch, which the samples draw for each of the ten devices. The amplifier's input offset
-is 1.72 mV one sigma; it reaches VREF with a gain of 8.9 in revision B (6.1 in revision A,
-the model bench's figure), about 15 mV or 2.6 % of 0.6 V one sigma alone, and the 20 samples
-happen to sit a little lower. The split of the spread by source is in the Model section below.
+is 1.15-1.19 mV one sigma (the amp_offset bench over 20 samples a corner, doc/model_records.md;
+revision A's buffer gave 1.72 mV at its higher currents), and it reaches VREF at code 0 with a
+gain of 8.2 (8.9 at the nominal code; 6.1 in revision A), about 9.6-10 mV one sigma, most of the
+11.1-11.5 mV of the 20 samples. The split of the spread by source is in the Model section below.
 
 ## Area
 
@@ -256,61 +257,87 @@ inverter each. There is therefore no logic bench and no digital flow.
 ## Model
 
 The Python model (cacheref/model.py) solves the core's node equations at one temperature, supply
-and trim code. Every number in it comes from a run of one block alone, held at the core's own
-levels: the pnp array's emitter curves, the resistors, the trim switches, the mirror's branch
-currents against drain voltage and the amplifier's input offset. The model bench
-(`signoff sim signoff/cacheref.toml model --corner C`, one corner at a time) trims the
-macro, sweeps it from -20 to 85 C and compares it with the model at the macro's code. The model
-meets the macro within 0.0009-0.0012 mV at the five corners, picks the same code at each, and
-gives its tempco within 0.01 ppm/C (Run U, the model bench's logs; the table is in the README,
-section Model). Its noise at 1 kHz lies within 0.01 uV/rtHz of the macro's .noise at every
-corner.
+and trim code, node C (Q3's emitter) among them. Every number in it comes from a run of one
+block alone, held at the core's own levels: the pnp array's emitter curves (Q1, the Q2 group and
+Q3), the resistors (R4a and R4b included), the trim switches, the mirror's branch currents
+against drain voltage (M5's included) and the amplifier's input offset. The model bench
+(`signoff sim signoff/cacheref.toml model --corner C`, one corner at a time) trims the macro,
+sweeps it from -20 to 85 C and compares it with the model at the macro's code. The model meets
+the macro within 0.0012-0.0016 mV at the five corners, picks the same code (14) at each, gives
+its tempco within 0.01 ppm/C and Q3's emitter within 0.01 mV (Run B, the model bench's logs; the
+table is in the README, section Model). Its noise at 1 kHz lies within 0.02 uV/rtHz of the
+macro's .noise at every corner.
+
+The fit of the curvature branch is the model's too (`make fit`, Run K in doc/design_review.rst):
+eta 5.65 from Q1 at a fixed current, R4 = R2/(eta - 1) = 12.9 units by the first-order rule,
+and the circuit's 21 units predicted at 6.38 ppm/C at tt, as the macro gives. The README
+(section "Revision B") says why R4 is not at the fit's optimum.
 
 The figures below are from the model, not from transistors. They come from `make model-records`
-(doc/model_records.md): its block runs were made on 76f4b3d and the record was written again
-on 12cda28 with Run U's transistor figures beside it; both hold the circuit of Run U. The sigma
-of each mismatch source was taken from 20 fixed-seed mismatch samples of its block run at each
-corner (amp_offset and mirror on the schematics, the resistor ratios and the pnp array's emitter
-drop on the extracted cr_res and cr_pnp8). The model then drew 1,000 parts a corner from those
-sigmas, at 27 C and 1.8 V with the tester's meter, and trimmed each with the product procedure.
+(doc/model_records.md) on fe0589b, the circuit of Run B. The sigma of each mismatch source was
+taken from 20 fixed-seed mismatch samples of its block run at each corner (amp_offset and mirror
+on the schematics, the resistor ratios and the pnp array's emitter drop on the extracted cr_res
+and cr_pnp8; Q3 against Q1 as 4/3 of the array's drop, correlated with it, as the kit draws each
+device's IS alone). The model then drew 1,000 parts a corner from those sigmas, at 27 C and
+1.8 V with the tester's meter, trimmed each with the product procedure, and swept each trimmed
+part over the trim bench's temperatures at the corner's supply.
 
 | figure (model, 1,000 parts a corner) | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot |
 |---|---|---|---|---|---|
-| untrimmed VREF at code 0, mean, V | 0.5615 | 0.5621 | 0.5608 | 0.5622 | 0.5600 |
-| untrimmed one sigma, mV | 10.31 | 10.45 | 10.33 | 10.84 | 10.12 |
-| untrimmed one sigma, % | 1.84 | 1.86 | 1.84 | 1.93 | 1.81 |
-| amplifier offset referred to VREF before trim, one sigma, mV (%) | 9.88 (1.76) | 9.92 (1.76) | 9.99 (1.78) | 10.34 (1.84) | 9.77 (1.75) |
+| untrimmed VREF at code 0, mean, V | 0.5550 | 0.5556 | 0.5543 | 0.5558 | 0.5535 |
+| untrimmed one sigma, mV | 10.75 | 10.91 | 10.74 | 11.33 | 10.54 |
+| untrimmed one sigma, % | 1.94 | 1.96 | 1.94 | 2.04 | 1.90 |
+| amplifier input offset, one sigma (amp_offset bench at 27 C, 1.8 V), mV | 1.17 | 1.15 | 1.19 | 1.19 | 1.15 |
+| gain from the offset to VREF at code 0 | 8.23 | 8.22 | 8.23 | 8.22 | 8.23 |
+| amplifier offset referred to VREF before trim, one sigma, mV (%) | 9.62 (1.73) | 9.62 (1.73) | 9.74 (1.76) | 10.05 (1.81) | 9.53 (1.72) |
 | parts that trim in range | 1000 of 1000 | 1000 of 1000 | 1000 of 1000 | 1000 of 1000 | 1000 of 1000 |
-| codes chosen | 2-26 | 2-26 | 3-26 | 1-26 | 3-26 |
-| residual after trim at 27 C and 1.8 V, worst, % | +0.284 | +0.287 | +0.282 | +0.281 | +0.277 |
-| residual after trim, one sigma, % | 0.146 | 0.148 | 0.146 | 0.147 | 0.148 |
+| codes chosen | 4-26 | 4-26 | 4-26 | 3-27 | 5-27 |
+| residual after trim at 27 C and 1.8 V, worst, % | +0.308 | +0.308 | +0.302 | +0.309 | +0.302 |
+| residual after trim, one sigma, % | 0.157 | 0.157 | 0.155 | 0.155 | 0.154 |
+| trimmed tempco, nominal part / median / worst, ppm/C | 6.38 / 8.1 / 27.8 | 5.93 / 8.2 / 28.0 | 7.50 / 8.6 / 30.9 | 5.20 / 7.2 / 29.9 | 8.72 / 9.5 / 32.8 |
 
-The amplifier's offset is 1.71-1.80 mV one sigma at its input, and the loop's gain from the offset
-to VREF is 5.73 at code 0, so the offset alone gives the row above. The split of the untrimmed
-spread by source, each source drawn alone on the same 1,000 draws at tt (the other corners are
-within a few points, doc/model_records.md):
+The 1,000 parts reach codes 3 and 27, so the range (0 to 31) keeps three to four codes of margin
+at each end. The split of the untrimmed spread by source, each source drawn alone on the same
+1,000 draws (tt; the other corners are within a few points, doc/model_records.md):
 
 | source alone (model, tt) | one sigma at VREF, mV | share of the variance |
 |---|---|---|
-| amplifier offset | 9.88 | 92 % |
-| mirror, M2/M1 and M3/M1 together | 3.59 | 12 % |
-| R3/R2a | 0.37 | 0.1 % |
-| pnp array emitter drop | 0.37 | 0.1 % |
+| amplifier offset | 9.87 | 84 % |
+| mirror, M2/M1, M3/M1 and M5/M1 together | 3.93 | 13 % |
+| pnp array emitter drop | 0.39 | 0.1 % |
+| R2b/R2a | 0.39 | 0.1 % |
+| R3/R2a | 0.38 | 0.1 % |
 | R2a/R1 | 0.33 | 0.1 % |
-| R2b/R2a | 0.28 | 0.1 % |
+| Q3 against Q1 | 0.11 | 0.01 % |
 
-The sources add linearly in the model. The shares add to 104 % because these 1,000 draws happen
-to correlate the offset's part with the mirror's by -0.07. Since the buffered compensation the
-amplifier's offset makes up nine tenths of the spread: the buffer's source and sink carry 158 nA
-each, and their mismatch, divided by the pair's halved gm, doubled the input offset
-(doc/failures.md). The trim still takes every part, but the codes reach 1 at skew_fs_cold, one
-step from the end of the range, where the first cut's reached 5.
+The every-sample tempco (locked at 80 ppm/C) against what is curvature and what is slope: the
+box of each trimmed curve is split into its curvature (the box of what is left once its
+least-squares straight line is taken off) and its slope (the rest). The nominal part's box at
+tt, 0.40 mV, is 94 % curvature: the residual curvature of the corrected core, about 0.38 mV
+over -20..85 C where revision A's was about 1 mV. The worst of the 1,000 parts at each corner
+(the same draw, part 133, at code 26) has a box of 1.75-2.07 mV (27.8-32.8 ppm/C), of which
+23-27 % is curvature and 73-77 % slope. By source, with that part's draws applied one at a time:
 
-The untrimmed sigma of the model agrees with the 20 transistor samples of Run U (1.92-1.97 %)
-to within the roughly 16 % uncertainty of a sigma from 20 samples. The model's worst residual
-(0.277-0.287 %) lies near Run U's 0.236-0.289 %, and its codes (1-26) are wider than Run U's
-(2-19), because 1,000 parts reach further into the tails than 20. The model's residual is at
-1.8 V only, while Run U takes the worst of 1.62, 1.8 and 1.98 V.
+| source alone, the worst part (model, tt) | tempco, ppm/C | box, mV | curvature, mV | slope, mV |
+|---|---|---|---|---|
+| all together | 27.8 | 1.749 | 0.473 (27 %) | 1.276 (73 %) |
+| amplifier offset | 16.9 | 1.063 | 0.432 (41 %) | 0.631 (59 %) |
+| mirror M2/M1, M3/M1 and M5/M1 | 8.2 | 0.515 | 0.385 (75 %) | 0.130 (25 %) |
+| R2b/R2a | 8.0 | 0.503 | 0.378 (75 %) | 0.125 (25 %) |
+| pnp array emitter drop | 8.1 | 0.513 | 0.379 (74 %) | 0.134 (26 %) |
+| R2a/R1 | 6.7 | 0.420 | 0.378 (90 %) | 0.042 (10 %) |
+| Q3 against Q1 | 6.6 | 0.413 | 0.379 (92 %) | 0.034 (8 %) |
+| R3/R2a | 6.4 | 0.403 | 0.379 (94 %) | 0.024 (6 %) |
+
+So the goal for every sample is set by slope, not curvature: the corrected core leaves about
+0.4 mV of curvature (6-7 ppm/C) in every part, and the rest of a bad part's box is the slope
+that its amplifier offset (about half), its mirror ratios and its resistor and pnp ratios add.
+Over 1,000 parts the model's worst is 27.8-32.8 ppm/C, well under the 80 ppm/C of the locked
+row; the 20 transistor samples of Run B reach 49.2 ppm/C (slow_cold), so the model's tempco
+tail is narrower than the transistors'. The model applies its draws unchanged at every
+temperature (the emitter drops scaled with absolute temperature), so an offset or ratio that
+drifts with temperature is missing from it; that is the likely part of the gap, and it was not
+run further.
 
 ## Revision history
 
