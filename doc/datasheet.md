@@ -36,18 +36,19 @@ off or driven from fuses or retention flops. Levels between the rails were not s
 ## Electrical characteristics
 
 The figures come from two runs on the same circuit (no file under xschem/, spice/ or layout/
-changed between them):
+differs between them):
 
-- **Run U**: `signoff run signoff/cacheref.toml` on commit d01877b (SIGNOFF OPEN, only the own
+- **Run B**: `signoff run signoff/cacheref.toml` on commit 69bca77 (SIGNOFF OPEN, only the own
   row startup_margin open). Five corners. The trim rows use 20 fixed-seed mismatch samples at
   each corner, the other rows the nominal part at each corner. The model's figures are from
   the model bench's logs of the same run.
-- **Run D**: `make datasheet-runs` on commit f7c50bc, which calls
+- **Run D**: `make datasheet-runs` on commit 22e7b2d, which calls
   `signoff sim signoff/cacheref.toml BENCH --corner C` once for each bench and corner
   (the calls are listed in build/datasheet/runs.md). These are nominal parts, without mismatch.
+  `make datasheet-plots` drew the curves and the untrimmed spread from them and from
+  `signoff sim signoff/cacheref.toml trim --samples 20` on the same commit (the seeds of Run B).
 
-The first cut's figures (Runs S and T on ff94ed8 and 48b3ed3, before the supply-step repair)
-are kept in the README's comparison table and in doc/design_review.rst.
+Revision A's figures (Runs U and D on d01877b and f7c50bc) are in the section Revision history.
 
 In both runs cr_pnp8 and cr_res ran extracted from their layouts (capacitance only), and
 cr_mirror, cr_amp, cr_trim, cr_startup and cr_filter ran from their schematics with estimated
@@ -60,49 +61,51 @@ mismatch samples of each corner where the row has them.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| supply current | after a 10 us ramp, code 16 | 3.48 (slow_cold) | 3.83 | 4.32 (fast_hot) | uA | D, supply bench |
-| VREF, trimmed | 27 C, 1.62-1.98 V, after one trim at 1.8 V, 100 parts | 0.5986 | 0.6002 | 0.6017 | V | U, trim bench logs |
-| VREF error, trimmed | as above, worst of each part | | 0.074 | 0.289 (tt) | % | U, trimmed_accuracy |
-| tempco, trimmed (box, -20 to 85 C) | trim at 27 C, 100 parts | 9.6 | 16.1 | 35.5 (slow_cold) | ppm/C | U, trimmed_tempco |
-| PSRR | worst from 1 Hz to 1 kHz | 52.5 (slow_cold) | 55.1 | 56.3 (fast_hot) | dB | U, psrr (D gives the same) |
-| PSRR | at 10 kHz | 33.7 (slow_cold) | 36.0 | 37.0 (fast_hot) | dB | D, psrr_curve |
-| PSRR | worst from 1 Hz to 1 MHz, found at 35-45 kHz | 28.5 (skew_fs_cold) | 29.5 | 29.5 | dB | D, psrr_curve |
-| VREF change on a supply step | 100 mV, 1 us edges, down and up where 1.62-1.98 V allows, code 16 | 0.39 (skew_sf_hot) | 0.40 | 0.43 (skew_fs_cold) | % | U, supply_step |
-| start-up time | VREF within 1 % of final after VDD reaches 1.62 V; ramps of 1 us, 10 us and 1 ms; -20 and 85 C | 0 | 123.1 | 170.7 (slow_cold, -20 C, 1 us) | us | U, startup |
-| output noise density | at 1 kHz | 1.94 (skew_fs_cold) | 2.25 | 2.84 (skew_sf_hot) | uV/rtHz | U, noise (D gives the same) |
-| output noise | 10 Hz to 100 kHz, rms | 279 | 326 | 387 (fast_hot) | uV | D, noise_curve |
-| phase margin of the loop | Tian probe at the mirror gate | 70.8 (fast_hot) | 74.2 | 78.2 (slow_cold) | deg | U, loop |
-| unity-gain frequency of the loop | | 44.1 (skew_sf_hot) | 55.7 | 66.9 (skew_fs_cold) | kHz | U, loop |
-| trim step | tt, codes 1 to 31 | 2.99 | 3.02 | 3.09 | mV | D, trim_table |
-| trim switch on-resistance | -20 and 85 C | 16.9 | | 34.4 (slow_cold, 85 C) | Ohm | U, trim_switch_ron |
+| supply current | after a 10 us ramp, code 16 | 3.52 (slow_cold) | 3.88 | 4.38 (fast_hot) | uA | D, supply bench |
+| VREF, trimmed | 27 C, 1.62-1.98 V, after one trim at 1.8 V, 100 parts | 0.5985 | 0.6003 | 0.6019 | V | B, trim bench logs |
+| VREF error, trimmed | as above, worst of each part | | 0.061 | 0.312 (skew_fs_cold) | % | B, trimmed_accuracy |
+| tempco, trimmed (box, -20 to 85 C) | trim at 27 C, 100 parts | 7.6 | 6.38 (nominal part) | 49.2 (slow_cold) | ppm/C | B, trimmed_tempco, tempco_curvature |
+| PSRR | worst from 1 Hz to 1 kHz | 48.3 (slow_cold) | 50.6 | 51.9 (fast_hot) | dB | B, psrr (D gives the same) |
+| PSRR | at 10 kHz | 30.1 (slow_cold) | 31.9 | 32.8 (fast_hot) | dB | D, psrr_curve |
+| PSRR | worst from 1 Hz to 1 MHz, found at 28-40 kHz | 26.0 (skew_fs_cold) | 26.9 | 26.9 | dB | D, psrr_curve |
+| VREF change on a supply step | 100 mV, 1 us edges, down and up where 1.62-1.98 V allows, code 16 | 0.52 (skew_sf_hot) | 0.54 | 0.58 (skew_fs_cold) | % | B, supply_step |
+| start-up time | VREF within 1 % of final after VDD reaches 1.62 V; ramps of 1 us, 10 us and 1 ms; -20 and 85 C | 0 | 102.2 | 131.2 (slow_cold, -20 C, 1 us) | us | B, startup |
+| output noise density | at 1 kHz | 2.91 (skew_fs_cold) | 3.33 | 4.11 (skew_sf_hot) | uV/rtHz | B, noise (D gives the same) |
+| output noise | 10 Hz to 100 kHz, rms | 386 (slow_cold) | 452 | 537 (fast_hot) | uV | D, noise_curve |
+| phase margin of the loop | Tian probe at the mirror gate | 64.7 (fast_hot) | 67.7 | 71.3 (slow_cold) | deg | B, loop |
+| unity-gain frequency of the loop | | 31.5 (skew_sf_hot) | 39.3 | 46.3 (skew_fs_cold) | kHz | B, loop |
+| trim step | tt, codes 1 to 31 | 3.21 | 3.23 | 3.29 | mV | D, trim_table |
+| trim switch on-resistance | -20 and 85 C | 16.9 | | 34.4 (slow_cold, 85 C) | Ohm | B, trim_switch_ron |
 
-A start-up time of 0 means that VREF was already inside its 1 % band when VDD passed 1.62 V,
-which is the case for every 1 ms ramp. The fast ramps take up to 171 us: the current buffer of the
-compensation has its gate bias at VDD at power-up and comes on only after about 110 us, and
-until then the start-up fires several times before the loop holds (doc/startup.png). The
-project's own rows add start-up at both supply ends (170.7 us worst, slow_cold at 1.62 V,
--20 C, 1 us ramp) and with an emulated amplifier input error of +-6 mV at codes 0 and 31
-(177.6 us worst, slow_cold), both in Run U; the own row that asks for 100 us is missed
-(signoff/pending). The tempco and trimmed VREF rows are the only ones with mismatch. The
-untrimmed spread below shows how much mismatch moves VREF before trim.
+The tempco's typical is the nominal part at tt (own row tempco_curvature, at most 8 ppm/C, and
+the stretch row tempco_typical); the 100 mismatch samples range from 7.6 to 49.2 ppm/C. A
+start-up time of 0 means that VREF was already inside its 1 % band when VDD passed 1.62 V,
+which is the case for every 1 ms ramp. The fast ramps take up to 131 us: the current buffer of
+the compensation has its gate bias at VDD at power-up and comes on only as ND0-ND2 pull it
+down, and until then the start-up fires several times before the loop holds
+(doc/startup.png). The project's own rows add start-up at both supply ends (131.2 us worst,
+slow_cold at 1.62 V, -20 C, 1 us ramp) and with an emulated amplifier input error of +-6 mV at
+codes 0 and 31 (139.5 us worst, slow_cold), both in Run B; the own row that asks for 100 us is
+missed (signoff/pending). The tempco and trimmed VREF rows are the only ones with mismatch.
+The untrimmed spread below shows how much mismatch moves VREF before trim.
 
 A step of the supply moves no charge through the Miller capacitor, whose far plate sits on a
-VDD-referred node, so VREF moves by under 0.5 % on a 100 mV step with 1 us edges and is back
-within 0.1 % 13-19 us after each edge (doc/supply_step.png). The first cut, with the capacitor on the
-ground-referred stage-1 output, dipped 11.9-14.3 %.
+VDD-referred node, so VREF moves by under 0.6 % on a 100 mV step with 1 us edges
+(doc/supply_step.png).
 
-PSRR is the loop's up to about 1 kHz. Above that it falls by about 20 dB a decade to its
-least, 28.5-29.5 dB at 35-45 kHz, and rises again where the 10 pF filter capacitor on VREF
-takes over. The first cut's supply-referred gate with its Miller capacitor on X let a ripple
-between about 30 and 100 kHz reach VREF with no attenuation; the buffered compensation keeps
-about 29 dB there. Below about 1 kHz the
-noise is flicker noise, falling by about 10 dB a decade, and it
-rolls off above about 30 kHz, where the loop's bandwidth ends and the 10 pF filter takes over. The figures are estimates from .noise at the DC
-point.
+PSRR is the loop's up to about 1 kHz. Above that it falls to its least, 26.0-26.9 dB at
+28-40 kHz, and rises again where the 10 pF filter capacitor on VREF takes over. Revision B's
+PSRR is 2.5-4.5 dB below revision A's, and its noise about 1.5 times higher: the amplifier's
+noise, two thirds and more of the total, reaches VREF through the error gain, 8.9 against 6.1;
+the PSRR loss was not broken down by source. Below about 1 kHz the noise is flicker noise, falling by
+about 10 dB a decade, and it rolls off above about 30 kHz, where the loop's bandwidth ends and
+the 10 pF filter takes over. The figures are estimates from .noise at the DC point.
 
-The supply current has a locked row at tt only (3.83 uA in Run U). The crossings of the
-corners (doc/crossings.md, `make crossings` on 277d5e9, the circuit of d01877b, schematic labels
-as above) measured at most 4.58 uA, at ss with low R and C, 1.62 V, -20 C.
+The supply current has a locked row at tt only (3.88 uA in Run B). The crossings of the
+corners (doc/crossings.md, `make crossings` on ae56994, the circuit of Run B, schematic labels
+as above) measured at most 4.64 uA, at ss with low R and C, 1.62 V, -20 C; their least PSRR
+was 47.8 dB (slow_cold at 85 C), a little under the plan's 48 dB budget for the crossings,
+and their least phase margin 64.7 deg.
 
 ## Curves
 
@@ -114,65 +117,69 @@ as above) measured at most 4.58 uA, at ss with low R and C, 1.62 V, -20 C.
 
 ![Output noise density at the five corners](noise.png)
 
-![Trimmed VREF against temperature at each corner](vref_temp.png)
+![Trimmed VREF against temperature at each corner, with revision A's nominal part at tt](vref_temp.png)
 
 psrr.png, startup.png, supply_step.png and noise.png are drawn by `make datasheet-plots` from
-Run D. The start-up and supply-step curves are at code 16, the untrimmed middle code, so they
-settle near 0.609 V. vref_temp.png is drawn by `make plots` from the trim bench's temperature
-sweeps in Run U: the nominal part of each corner and its 20 mismatch samples, each trimmed at
-27 C.
+Run D. The start-up and supply-step curves are at code 16, two codes above the nominal part's
+14, so they settle near 0.607 V. vref_temp.png is drawn by `make plots` from the trim bench's
+temperature sweeps of `signoff sim signoff/cacheref.toml trim --samples 20` on 22e7b2d (the
+circuit and seeds of Run B): the nominal part of each corner and its 20 mismatch samples, each
+trimmed at 27 C. The dashed grey curve is revision A's nominal part at tt, from
+`signoff sim signoff/cacheref.toml trim --corner tt --samples 0` on d01877b (16.1 ppm/C, about
+1 mV of curvature), beside revision B's (6.38 ppm/C, about 0.4 mV).
 
 ## Trim
 
-The code k adds k steps of 1/8 of a resistor unit (0.5 % of nominal R3) to R3. Each bit's
-segment is shorted by an NMOS switch while the bit is low. A closed switch leaves its
-on-resistance in R3, so each set bit adds a little less than its binary weight, and the
-steps alternate between about 2.99 mV and 3.09 mV. Every step is positive, so the code is
-monotonic.
+The code k adds k steps of 1/6 of a resistor unit (0.54 % of nominal R3) to R3. Each bit's
+segment (1/6, 1/3, 2/3, 4/3 and 8/3 unit, groups of units in parallel and in series) is shorted
+by an NMOS switch while the bit is low. A closed switch leaves its on-resistance in R3, so each
+set bit adds a little less than its binary weight, and the steps lie between about 3.21 mV and
+3.29 mV. Every step is positive, so the code is monotonic. Revision A's step was 1/8 unit
+(0.5 %, about 3.0 mV); the higher error gain of revision B needed the wider range.
 
 Trim table of the nominal part at tt (27 C, 1.8 V, the tester's meter on VREF), Run D,
-`signoff sim signoff/cacheref.toml trim_table --corner tt` on f7c50bc. Each code is a
+`signoff sim signoff/cacheref.toml trim_table --corner tt` on 22e7b2d. Each code is a
 transient from the supply ramp, as the trim bench runs it. The step is VREF at that code less
 VREF at the code below.
 
 | code | step, mV | VREF, V |
 |---|---|---|
-| 0 |  | 0.56103 |
-| 1 | 3.001 | 0.56403 |
-| 2 | 3.023 | 0.56705 |
-| 3 | 3.000 | 0.57005 |
-| 4 | 3.046 | 0.57310 |
-| 5 | 2.999 | 0.57609 |
-| 6 | 3.022 | 0.57912 |
-| 7 | 2.999 | 0.58212 |
-| 8 | 3.068 | 0.58518 |
-| 9 | 2.998 | 0.58818 |
-| 10 | 3.021 | 0.59120 |
-| 11 | 2.998 | 0.59420 |
-| 12 | 3.044 | 0.59724 |
-| 13 | 2.997 | 0.60024 |
-| 14 | 3.020 | 0.60326 |
-| 15 | 2.997 | 0.60626 |
-| 16 | 3.089 | 0.60935 |
-| 17 | 2.996 | 0.61234 |
-| 18 | 3.019 | 0.61536 |
-| 19 | 2.996 | 0.61836 |
-| 20 | 3.041 | 0.62140 |
-| 21 | 2.995 | 0.62439 |
-| 22 | 3.018 | 0.62741 |
-| 23 | 2.995 | 0.63041 |
-| 24 | 3.063 | 0.63347 |
-| 25 | 2.994 | 0.63646 |
-| 26 | 3.017 | 0.63948 |
-| 27 | 2.993 | 0.64247 |
-| 28 | 3.039 | 0.64551 |
-| 29 | 2.993 | 0.64851 |
-| 30 | 3.016 | 0.65152 |
-| 31 | 2.992 | 0.65451 |
+| 0 |  | 0.55489 |
+| 1 | 3.216 | 0.55810 |
+| 2 | 3.234 | 0.56134 |
+| 3 | 3.215 | 0.56455 |
+| 4 | 3.252 | 0.56781 |
+| 5 | 3.215 | 0.57102 |
+| 6 | 3.233 | 0.57425 |
+| 7 | 3.214 | 0.57747 |
+| 8 | 3.269 | 0.58074 |
+| 9 | 3.213 | 0.58395 |
+| 10 | 3.231 | 0.58718 |
+| 11 | 3.213 | 0.59039 |
+| 12 | 3.249 | 0.59364 |
+| 13 | 3.212 | 0.59686 |
+| 14 | 3.230 | 0.60009 |
+| 15 | 3.211 | 0.60330 |
+| 16 | 3.285 | 0.60658 |
+| 17 | 3.211 | 0.60979 |
+| 18 | 3.229 | 0.61302 |
+| 19 | 3.210 | 0.61623 |
+| 20 | 3.247 | 0.61948 |
+| 21 | 3.209 | 0.62269 |
+| 22 | 3.227 | 0.62591 |
+| 23 | 3.209 | 0.62912 |
+| 24 | 3.264 | 0.63239 |
+| 25 | 3.208 | 0.63559 |
+| 26 | 3.226 | 0.63882 |
+| 27 | 3.207 | 0.64203 |
+| 28 | 3.244 | 0.64527 |
+| 29 | 3.207 | 0.64848 |
+| 30 | 3.225 | 0.65170 |
+| 31 | 3.206 | 0.65491 |
 
-The nominal part trims to code 13 (0.60024 V). VREF(31) is 1.167 times VREF(0), so a part
-trims in range while its VREF at code 0 lies between 0.514 V and 0.600 V, that is 8.3 % below
-to 6.9 % above the nominal part's 0.5610 V.
+The nominal part trims to code 14 (0.60009 V). VREF(31) is 1.180 times VREF(0), so a part
+trims in range while its VREF at code 0 lies between 0.508 V and 0.600 V, that is 8.4 % below
+to 8.1 % above the nominal part's 0.5549 V.
 
 ### Production trim
 
@@ -198,16 +205,21 @@ trimmed error was 0.312 % over 1.62, 1.8 and 1.98 V after the single trim at 1.8
 
 ### Untrimmed spread
 
-VREF at code 0 before trim, at 27 C and 1.8 V with the meter on, from the trim bench's logs of
-Run B (the first line of each sample's log), 20 mismatch samples at each corner.
+VREF at code 0 before trim, at 27 C and 1.8 V with the meter on, from the trim bench's logs
+(the first line of each sample's log), 20 mismatch samples at each corner, as
+`make datasheet-plots` computes it from `signoff sim signoff/cacheref.toml trim --samples 20`
+on 22e7b2d (the circuit and seeds of Run B, which gives the same codes).
 
-| corner | nominal part, V | mean of the samples, V | one sigma, mV | one sigma, % | least, V | greatest, V | codes chosen | trimmed VREF at 27 C, V |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.5549 | 0.5485 | 11.31 | 2.06 | 0.5272 | 0.5696 | 9-24 | 0.5986-0.6015 |
-| slow_cold | 0.5555 | 0.5491 | 11.40 | 2.08 | 0.5275 | 0.5705 | 9-24 | 0.5984-0.6015 |
-| fast_hot | 0.5542 | 0.5479 | 11.14 | 2.03 | 0.5270 | 0.5684 | 10-24 | 0.5984-0.6015 |
-| skew_fs_cold | 0.5557 | 0.5491 | 11.47 | 2.09 | 0.5272 | 0.5702 | 9-24 | 0.5985-0.6016 |
-| skew_sf_hot | 0.5534 | 0.5472 | 11.15 | 2.04 | 0.5268 | 0.5684 | 10-24 | 0.5985-0.6015 |
+| corner | mean, V | one sigma, mV | one sigma, % | least, V | greatest, V | codes chosen | trimmed VREF at 27 C, V |
+|---|---|---|---|---|---|---|---|
+| tt | 0.5485 | 11.31 | 2.06 | 0.5272 | 0.5696 | 9-24 | 0.5987-0.6018 |
+| slow_cold | 0.5491 | 11.40 | 2.08 | 0.5275 | 0.5705 | 9-24 | 0.5985-0.6018 |
+| fast_hot | 0.5479 | 11.14 | 2.03 | 0.5270 | 0.5684 | 10-24 | 0.5985-0.6018 |
+| skew_fs_cold | 0.5491 | 11.47 | 2.09 | 0.5272 | 0.5702 | 9-24 | 0.5985-0.6019 |
+| skew_sf_hot | 0.5472 | 11.15 | 2.04 | 0.5268 | 0.5684 | 10-24 | 0.5986-0.6017 |
+
+The nominal part sits at 0.5549 V at code 0 at tt (0.5534-0.5557 V at the other corners), a
+little above the samples' mean: the kit's mismatch draws are not centred on the nominal part.
 
 The samples draw every device of the kit's mismatch model, so the spread holds the
 amplifier's offset, the mirror's ratio errors (M5 against M1 now among them), the resistor
