@@ -1,4 +1,5 @@
-"""Block bench of the model records: the nominal Blocks at the tester's 27 C and 1.8 V, as JSON."""
+"""Block bench of the model records: the nominal Blocks at the tester's 27 C and 1.8 V, and over
+the trim bench's temperatures at the corner's supply (for the trimmed tempco), as JSON."""
 
 import json
 import sys
@@ -10,12 +11,13 @@ from cacheref.blocks import DECK as BLOCKS_DECK, BlockRuns
 from cacheref.modelbench import METER, ModelBuild
 from cacheref.ngspice import NgspiceError
 from cacheref.records import CODE_HIGH, CODE_LOW, OUTPUT, blocks_json
-from cacheref.trimbench import BenchError, T_TRIM, VDD_TRIM, _env, _netlist, _start
+from cacheref.trimbench import BenchError, T_TRIM, TEMPS, VDD_TRIM, _env, _netlist, _start
 
 
 def run():
     header, netlist = _env("SIGNOFF_HEADER"), _env("SIGNOFF_NETLIST")
     workdir = Path(_env("SIGNOFF_DIR"))
+    vdd = float(_env("SIGNOFF_VDD"))
     _netlist(netlist)
     ng = _start(workdir)
     deck = workdir / "blocks.sp"
@@ -26,12 +28,21 @@ def run():
     low, core_low, levels = build.point(T_TRIM, VDD_TRIM, CODE_LOW, METER)
     high, core_high, _ = build.point(T_TRIM, VDD_TRIM, CODE_HIGH, METER, start=levels)
     gain = model.offset_gain(low)
+
+    # the trim bench's sweep: its temperatures at the corner's supply, meter off, both codes
+    sweep, start = [], None
+    for temp in sorted({*TEMPS, T_TRIM}):
+        low_t, _, start = build.point(temp, vdd, CODE_LOW, start=start)
+        high_t, _, _ = build.point(temp, vdd, CODE_HIGH, start=start)
+        sweep.append([blocks_json(low_t), blocks_json(high_t)])
     (workdir / OUTPUT).write_text(json.dumps({
         "corner": _env("SIGNOFF_CORNER"),
         "temp": T_TRIM,
         "vdd": VDD_TRIM,
         "meter": {"ohms": METER.ohms, "amps": METER.amps},
         "blocks": [blocks_json(low), blocks_json(high)],
+        "sweep_vdd": vdd,
+        "sweep": sweep,
         "vref": [core_low.vref, core_high.vref],
         "offset_gain": gain,
     }, indent=1))
@@ -45,6 +56,7 @@ def run():
         "dveb_mv": 1e3 * core_low.dveb,
         "vc_mv": 1e3 * core_low.v_c,
         "offset_gain": gain,
+        "sweep_points": len(sweep),
     }
 
 

@@ -4,7 +4,10 @@ Each sample draws the amplifier's offset, the mirror's M2/M1, M3/M1 and M5/M1 ra
 with their covariances), the three resistor ratios, the pnp array's emitter drop and Q3's
 emitter voltage against Q1's from the sigmas that block runs over mismatch samples gave,
 applies them to the nominal Blocks of the corner (cacheref/recordbench.py) and trims the result
-with the product procedure.
+with the product procedure. The trimmed part is then swept over the trim bench's temperatures at
+the corner's supply, on nominal Blocks that the same bench builds at each of them, for its
+trimmed tempco; the box of that curve is split into its curvature (the box of what is left
+once the best straight line is taken off) and its slope (the rest).
 
 Q3 against Q1 is the kit's pnp mismatch: the kit draws each pnp's IS (and BF) alone, so with
 one unit's sigma s the array's drop Q1 - Q2 (one unit against eight) has s sqrt(9/8) and
@@ -29,6 +32,7 @@ from pathlib import Path
 from cacheref import model, trim
 from cacheref.model import Blocks, Curve, Junction, ModelError
 from cacheref.modelbench import METER
+from cacheref.trimbench import T_TRIM
 
 CORNERS = ("tt", "slow_cold", "fast_hot", "skew_fs_cold", "skew_sf_hot")
 CODE_LOW, CODE_HIGH = 12, 19          # 01100 and 10011: every switch closed in one, open in the other
@@ -53,15 +57,22 @@ SOURCE_NAMES = {
 VEB31_PER_DVEB = math.sqrt(2 / (1 + 1 / 8))           # 4/3
 VEB31_DVEB_CORRELATION = -1 / (VEB31_PER_DVEB * (1 + 1 / 8))   # -2/3
 
-# Revision A (before the curvature correction): the last full sign-off on d01877b (`signoff
-# run signoff/cacheref.toml`, trim bench logs), 20 transistor samples a corner, extracted core;
-# revision B has no such run yet
-TRANSISTOR_SIGMA_PCT = {"tt": 1.94, "slow_cold": 1.95, "fast_hot": 1.92, "skew_fs_cold": 1.97,
-                        "skew_sf_hot": 1.92}
-TRANSISTOR_WORST_PCT = {"tt": 0.289, "slow_cold": 0.270, "fast_hot": 0.274, "skew_fs_cold": 0.236,
-                        "skew_sf_hot": 0.278}
-TRANSISTOR_CODES = {"tt": "3-18", "slow_cold": "2-18", "fast_hot": "3-18",
-                    "skew_fs_cold": "2-18", "skew_sf_hot": "3-19"}
+# Revision B on transistors: the trial run of revision B on 63e2ce4 with the trim constants of
+# ae56994, signoff sim, five corners, 20 samples (trim bench logs and the short benches);
+# figures over all five corners, with the corner where the worst one fell
+TRANSISTOR_RUN = ("trial run of revision B on 63e2ce4 with the trim constants of ae56994, "
+                  "signoff sim, five corners, 20 samples")
+TRANSISTOR_SUPPLY_UA_TT = 3.88
+TRANSISTOR_IN_RANGE = (100, 100)                  # parts in range, of parts
+TRANSISTOR_WORST_PCT = (0.312, "skew_fs_cold")    # trimmed accuracy, worst of 1.62/1.8/1.98 V
+TRANSISTOR_TEMPCO_WORST = (49.2, "slow_cold")     # ppm/C, trimmed, box method
+TRANSISTOR_TEMPCO_BEST = 7.6                      # ppm/C
+TRANSISTOR_TEMPCO_TT_NOMINAL = 6.38               # ppm/C
+TRANSISTOR_PSRR_WORST = (48.3, "slow_cold")       # dB
+TRANSISTOR_PM_WORST = (64.7, "fast_hot")          # deg
+TRANSISTOR_STEP_WORST = (0.58, "skew_fs_cold")    # %
+TRANSISTOR_CODES = (9, 24)                        # over the 100 samples
+TRANSISTOR_NOMINAL_CODE = 14
 
 
 class RecordError(ValueError):
@@ -139,6 +150,34 @@ def read_blocks(path):
         raise RecordError(f"{path}: builds at codes {low.code} and {high.code}, "
                           f"not {CODE_LOW} and {CODE_HIGH}")
     return low, high
+
+
+def read_sweep(path):
+    """The nominal builds over temperature, {temp: (low, high)}, at the corner's supply."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as e:
+        raise RecordError(f"cannot read {path}: {e.strerror}") from None
+    except json.JSONDecodeError as e:
+        raise RecordError(f"{path}: not JSON ({e.msg})") from None
+    points = data.get("sweep") if isinstance(data, dict) else None
+    if not isinstance(points, list):
+        raise RecordError(f"{path}: no temperature sweep")
+    sweep = {}
+    for point in points:
+        if not isinstance(point, list) or len(point) != 2:
+            raise RecordError(f"{path}: two builds of the blocks are needed at each temperature")
+        low, high = (blocks_from_json(d) for d in point)
+        if (low.code, high.code) != (CODE_LOW, CODE_HIGH) or low.temp != high.temp \
+                or low.vdd != high.vdd:
+            raise RecordError(f"{path}: the sweep's builds at {low.temp:g} C do not pair")
+        if low.temp in sweep:
+            raise RecordError(f"{path}: {low.temp:g} C twice in the sweep")
+        sweep[low.temp] = (low, high)
+    if len(sweep) < 3 or T_TRIM not in sweep or len({b.vdd for b, _ in sweep.values()}) != 1:
+        raise RecordError(f"{path}: the sweep needs three temperatures or more at one supply, "
+                          f"{T_TRIM} C among them")
+    return dict(sorted(sweep.items()))
 
 
 # ---- the block runs over mismatch samples -------------------------------------------------
@@ -399,6 +438,67 @@ def apply(b, d):
     return out
 
 
+def at_temp(d, temp):
+    """The draw at temp: the emitter voltages scale with the absolute temperature (an IS ratio
+    moves them by VT ln(ratio)), the rest is as drawn at the trim's 27 C."""
+    scale = model.kelvin(temp) / model.kelvin(T_TRIM)
+    out = copy.copy(d)
+    out.dveb, out.veb31 = d.dveb * scale, d.veb31 * scale
+    return out
+
+
+class Sweep:
+    """A model part over temperature: the sweep's nominal builds with one sample's deviations."""
+
+    def __init__(self, sweep, draw=Draw()):
+        self.parts = {t: Part(low, high, at_temp(draw, t)) for t, (low, high) in sweep.items()}
+
+    def curve(self, code):
+        """VREF at code, meter off, at each temperature of the sweep."""
+        return list(self.parts), [p.vref(code, model.NO_LOAD) for p in self.parts.values()]
+
+
+def line_residual(temps, values):
+    """values less their least-squares straight line in temperature."""
+    mt, mv = statistics.fmean(temps), statistics.fmean(values)
+    stt = sum((t - mt) ** 2 for t in temps)
+    if len(temps) < 3 or stt <= 0:
+        raise RecordError("the straight line needs three temperatures or more")
+    slope = sum((t - mt) * (v - mv) for t, v in zip(temps, values)) / stt
+    return [v - mv - slope * (t - mt) for t, v in zip(temps, values)]
+
+
+@dataclass
+class Box:
+    """The box of a trimmed curve and its split: curvature, the box of the curve less its best
+    straight line; slope, the rest."""
+    tc_ppm: float                 # box method, 0.600 V over 105 C, as the trim bench
+    box: float                    # V, max - min
+    curvature: float              # V
+
+    @property
+    def slope(self):
+        return self.box - self.curvature
+
+    def text(self):
+        return (f"{self.tc_ppm:.1f} ppm/C: box {1e3 * self.box:.3f} mV, curvature "
+                f"{1e3 * self.curvature:.3f} mV ({pct(self.curvature, self.box):.0f} %), slope "
+                f"{1e3 * self.slope:.3f} mV ({pct(self.slope, self.box):.0f} %)")
+
+
+def split_box(temps, values):
+    residual = line_residual(temps, values)
+    return Box(tc_ppm=model.box_ppm(values), box=max(values) - min(values),
+               curvature=max(residual) - min(residual))
+
+
+def trimmed_box(low, high, sweep, d, code=None):
+    """(code, Box) of the part with draw d: trimmed at 27 C and 1.8 V, swept at the sweep's supply."""
+    if code is None:
+        code = trim.trim(Part(low, high, d).vref).code
+    return code, split_box(*Sweep(sweep, d).curve(code))
+
+
 @dataclass
 class SampleResult:
     vref0: float                  # VREF at code 0, 27 C, 1.8 V, meter on
@@ -407,9 +507,11 @@ class SampleResult:
     in_range: bool = False
     residual_pct: float = None    # VREF at the code, meter off, against 0.600 V
     refused: str = ""
+    box: Box = None               # the trimmed curve over the sweep
+    unswept: str = ""             # why the model has no trimmed curve
 
 
-def run_sample(low, high, d, sources=SOURCES):
+def run_sample(low, high, d, sources=SOURCES, sweep=None):
     part = Part(low, high, d)
     alone = {s: Part(low, high, d.only(s)).vref(0) for s in sources}
     vref0 = part.vref(0)
@@ -417,8 +519,14 @@ def run_sample(low, high, d, sources=SOURCES):
         result = trim.trim(part.vref)
     except trim.TrimError as e:
         return SampleResult(vref0=vref0, alone=alone, refused=str(e))
-    return SampleResult(vref0=vref0, alone=alone, code=result.code, in_range=result.in_range,
-                        residual_pct=trim.err_pct(part.vref(result.code, model.NO_LOAD)))
+    out = SampleResult(vref0=vref0, alone=alone, code=result.code, in_range=result.in_range,
+                       residual_pct=trim.err_pct(part.vref(result.code, model.NO_LOAD)))
+    if sweep:
+        try:
+            out.box = trimmed_box(low, high, sweep, d, result.code)[1]
+        except (ModelError, RecordError) as e:
+            out.unswept = str(e)
+    return out
 
 
 @dataclass
@@ -441,12 +549,22 @@ class CornerRecord:
     failures: list = field(default_factory=list)
     builds: tuple = ()
     tester: "CornerRecord" = None    # the same with the block sigmas at 27 C and 1.8 V
+    nominal_box: Box = None          # the nominal part's trimmed curve
+    boxes: list = field(default_factory=list)    # (sample, code, Box) of each swept part
+    unswept: list = field(default_factory=list)  # why a part has no trimmed curve
+    worst_by_source: dict = field(default_factory=dict)   # source: (code, Box), the worst part's
+    sweep_vdd: float = math.nan
     nonlinear: float = 0.0           # rms of VREF(0) less the sum of the sources alone
     offset_mirror: float = 0.0       # correlation of the offset's and the mirror's parts
 
     @property
     def offset_at_vref(self):
         return self.sigmas.vos * abs(self.offset_gain)
+
+    @property
+    def worst_tc(self):
+        """(sample, code, Box) of the part with the largest trimmed tempco."""
+        return max(self.boxes, key=lambda b: b[2].tc_ppm)
 
 
 def fault_model(low, high, m3_error):
@@ -465,10 +583,12 @@ def fault_model(low, high, m3_error):
             f"{result.meas_err_pct:+.1f} % at that code")
 
 
-def run_corner(corner, low, high, sig, count=SAMPLES, seed=SEED):
+def run_corner(corner, low, high, sig, count=SAMPLES, seed=SEED, sweep=None):
+    """The corner's record; with sweep ({temp: (low, high)}), each trimmed part's tempco too."""
     nominal = Part(low, high)
     nominal_trim = trim.trim(nominal.vref)
-    results = [run_sample(low, high, d) for d in draws(sig, count, seed)]
+    drawn = draws(sig, count, seed)
+    results = [run_sample(low, high, d, sweep=sweep) for d in drawn]
     vref0 = [r.vref0 for r in results]
     # how far the sources are from adding linearly, and the draws' chance correlation
     base = nominal.vref(0)
@@ -480,7 +600,7 @@ def run_corner(corner, low, high, sig, count=SAMPLES, seed=SEED):
               if min(statistics.pstdev(offset), statistics.pstdev(mirror)) > 0 else 0.0)
     trimmed = [r for r in results if r.code is not None]
     residuals = [r.residual_pct for r in trimmed]
-    return CornerRecord(
+    rec = CornerRecord(
         corner=corner, sigmas=sig, nominal_vref0=nominal.vref(0), nominal_code=nominal_trim.code,
         nominal_vref={k: nominal.vref(k) for k in (0, CODE_LOW, CODE_HIGH, 31)},
         offset_gain=model.offset_gain(nominal.blocks(0)),
@@ -493,6 +613,19 @@ def run_corner(corner, low, high, sig, count=SAMPLES, seed=SEED):
         codes=(min(r.code for r in trimmed), max(r.code for r in trimmed)) if trimmed else (),
         failures=[r.refused for r in results if r.refused][:3], builds=(low, high),
         nonlinear=statistics.pstdev(apart), offset_mirror=linked)
+    if sweep:
+        rec.sweep_vdd = next(iter(sweep.values()))[0].vdd
+        rec.nominal_box = trimmed_box(low, high, sweep, Draw(), nominal_trim.code)[1]
+        rec.boxes = [(k, r.code, r.box) for k, r in enumerate(results) if r.box]
+        rec.unswept = [f"part {k}: {r.unswept}" for k, r in enumerate(results) if r.unswept]
+        if rec.boxes:
+            k = rec.worst_tc[0]
+            for s in SOURCES:
+                try:
+                    rec.worst_by_source[s] = trimmed_box(low, high, sweep, drawn[k].only(s))
+                except (ModelError, RecordError, trim.TrimError) as e:
+                    rec.worst_by_source[s] = f"no curve: {e}"
+    return rec
 
 
 # ---- the record ---------------------------------------------------------------------------
@@ -513,7 +646,22 @@ def read_calls(path):
 
 
 def pct(value, of):
-    return 100 * value / of
+    return 100 * value / of if of else math.nan
+
+
+def tempco_lines(r):
+    """The trimmed tempco's lines of a corner: nominal part, worst part and its split by source."""
+    if not r.boxes:
+        return ["no part swept"]
+    k, code, box = r.worst_tc
+    lines = [f"trimmed tempco of the nominal part {r.nominal_box.text()}",
+             f"trimmed tempco worst {box.tc_ppm:.1f} ppm/C (part {k}, code {code}), "
+             f"median {statistics.median(b.tc_ppm for _, _, b in r.boxes):.1f}; {box.text()}"]
+    for s in SOURCES:
+        alone = r.worst_by_source.get(s, "not run")
+        text = alone if isinstance(alone, str) else f"code {alone[0]}, {alone[1].text()}"
+        lines.append(f"  the worst part's {SOURCE_NAMES[s]} alone: {text}")
+    return lines
 
 
 def corner_table(records):
@@ -532,8 +680,6 @@ def corner_table(records):
     row("untrimmed one sigma, %", [f"{pct(r.sigma0, r.mean0):.2f}" for r in records])
     row("untrimmed one sigma, block sigmas at 27 C and 1.8 V, %",
         [f"{pct(r.tester.sigma0, r.tester.mean0):.2f}" if r.tester else "not run" for r in records])
-    row("transistors, revision A, 20 samples, one sigma, %",
-        [f"{TRANSISTOR_SIGMA_PCT[r.corner]:.2f}" for r in records])
     row("offset gain dVREF/dV_os at code 0", [f"{r.offset_gain:.3f}" for r in records])
     row("V_os referred to VREF, one sigma, mV",
         [f"{1e3 * r.offset_at_vref:.2f}" for r in records])
@@ -542,12 +688,64 @@ def corner_table(records):
     row("parts in range", [f"{r.in_range} of {r.count}" for r in records])
     row("parts the trim refused", [str(r.refused) for r in records])
     row("codes chosen", [f"{r.codes[0]}-{r.codes[1]}" if r.codes else "none" for r in records])
-    row("transistors' codes, revision A, 20 samples", [TRANSISTOR_CODES[r.corner] for r in records])
     row("residual after trim, 27 C, 1.8 V, worst, %",
         [f"{r.residual_worst:+.3f}" for r in records])
     row("residual after trim, one sigma, %", [f"{r.residual_sigma:.3f}" for r in records])
-    row("transistors, revision A, worst of 1.62/1.8/1.98 V, %",
-        [f"{TRANSISTOR_WORST_PCT[r.corner]:.3f}" for r in records])
+    return rows
+
+
+def transistor_lines():
+    def at(pair, unit):
+        return f"{pair[0]:g} {unit} ({pair[1]})"
+    return [
+        f"- supply current at tt: {TRANSISTOR_SUPPLY_UA_TT:g} uA",
+        f"- parts in range: {TRANSISTOR_IN_RANGE[0]} of {TRANSISTOR_IN_RANGE[1]}",
+        f"- codes chosen: {TRANSISTOR_CODES[0]} to {TRANSISTOR_CODES[1]} over the "
+        f"{TRANSISTOR_IN_RANGE[1]} samples (nominal {TRANSISTOR_NOMINAL_CODE})",
+        f"- trimmed accuracy, worst of 1.62, 1.8 and 1.98 V: {at(TRANSISTOR_WORST_PCT, '%')}",
+        f"- trimmed tempco: worst {at(TRANSISTOR_TEMPCO_WORST, 'ppm/C')}, best "
+        f"{TRANSISTOR_TEMPCO_BEST:g} ppm/C; tt nominal {TRANSISTOR_TEMPCO_TT_NOMINAL:g} ppm/C",
+        f"- PSRR worst {at(TRANSISTOR_PSRR_WORST, 'dB')}, phase margin worst "
+        f"{at(TRANSISTOR_PM_WORST, 'deg')}, supply step worst {at(TRANSISTOR_STEP_WORST, '%')}",
+    ]
+
+
+def tempco_table(records):
+    rows = [
+        "| figure | " + " | ".join(r.corner for r in records) + " |",
+        "|---|" + "---|" * len(records),
+    ]
+
+    def row(name, cells):
+        rows.append(f"| {name} | " + " | ".join(cells) + " |")
+
+    def split(box):
+        return (f"{1e3 * box.box:.3f}: {1e3 * box.curvature:.3f} ({pct(box.curvature, box.box):.0f} %)"
+                f" {1e3 * box.slope:+.3f} ({pct(box.slope, box.box):.0f} %)")
+
+    row("sweep supply, V", [f"{r.sweep_vdd:g}" if r.boxes else "-" for r in records])
+    row("nominal part, trimmed tempco, ppm/C",
+        [f"{r.nominal_box.tc_ppm:.2f}" if r.nominal_box else "not run" for r in records])
+    row("nominal part, box: curvature + slope, mV",
+        [split(r.nominal_box) if r.nominal_box else "not run" for r in records])
+    row("parts swept", [f"{len(r.boxes)} of {r.count}" for r in records])
+    row("trimmed tempco, median, ppm/C",
+        [f"{statistics.median(b.tc_ppm for _, _, b in r.boxes):.1f}" if r.boxes else "none"
+         for r in records])
+    row("trimmed tempco, best, ppm/C",
+        [f"{min(b.tc_ppm for _, _, b in r.boxes):.1f}" if r.boxes else "none" for r in records])
+    row("trimmed tempco, worst, ppm/C (part, code)",
+        [f"{r.worst_tc[2].tc_ppm:.1f} ({r.worst_tc[0]}, {r.worst_tc[1]})" if r.boxes else "none"
+         for r in records])
+    row("worst part, box: curvature + slope, mV",
+        [split(r.worst_tc[2]) if r.boxes else "none" for r in records])
+    for s in SOURCES:
+        cells = []
+        for r in records:
+            alone = r.worst_by_source.get(s)
+            cells.append("none" if alone is None else alone if isinstance(alone, str)
+                         else f"{alone[1].tc_ppm:.1f}; {split(alone[1])}")
+        row(f"worst part, {SOURCE_NAMES[s]} alone: ppm/C; box: curvature + slope, mV", cells)
     return rows
 
 
@@ -622,14 +820,19 @@ def main(argv=None):
     for corner in CORNERS:
         try:
             sig = read_sigmas(runs, corner)
-            low, high = read_blocks(runs / corner / "model_blocks" / "spec" / "model_blocks"
-                                    / corner / OUTPUT)
-            records.append(run_corner(corner, low, high, sig))
+            path = runs / corner / "model_blocks" / "spec" / "model_blocks" / corner / OUTPUT
+            low, high = read_blocks(path)
+            records.append(run_corner(corner, low, high, sig, sweep=read_sweep(path)))
             r = records[-1]
             r.tester = run_corner(corner, low, high, read_sigmas(runs, corner, tester=True))
             print(f"{corner}: VREF(0) {r.mean0:.5f} V, sigma {pct(r.sigma0, r.mean0):.3f} %, "
                   f"{r.in_range} of {r.count} in range, worst residual {r.residual_worst:+.3f} %",
                   file=sys.stderr)
+            for line in tempco_lines(r):
+                print(f"{corner}: {line}", file=sys.stderr)
+            failures += [f"{corner}: no trimmed curve of {u}" for u in r.unswept[:3]]
+            if len(r.boxes) != r.count:
+                failures.append(f"{corner}: {len(r.boxes)} of {r.count} parts swept")
         except (RecordError, ModelError, trim.TrimError) as e:
             failures.append(f"{corner}: {e}")
             print(f"error: {corner}: {e}", file=sys.stderr)
@@ -676,6 +879,7 @@ def _git(*args):
 def render(records, calls, fault, failures, runs):
     rev = _git("rev-parse", "--short", "HEAD") or "unknown"
     tree = "a clean tree" if not _git("status", "--porcelain") else "a tree with uncommitted changes"
+    tempco = tempco_table(records)
     lines = [
         "# Model records",
         "",
@@ -704,12 +908,30 @@ def render(records, calls, fault, failures, runs):
         f"nominal Blocks, built by the model_blocks bench at 27 C and 1.8 V with the tester's meter "
         f"at codes {CODE_LOW} and {CODE_HIGH}, solves VREF at the codes that the product trim "
         "(cacheref/trim.py) asks for, and keeps the code that it picks. The residual is VREF at "
-        "that code with the meter off, at 27 C and 1.8 V only. The transistor figures are those "
-        "of revision A, before the curvature correction: the 20 samples a corner of `signoff run "
-        "signoff/cacheref.toml` on d01877b (extracted core), whose trimmed error is the worst of "
-        "1.62, 1.8 and 1.98 V.",
+        "that code with the meter off, at 27 C and 1.8 V only.",
         "",
         *corner_table(records),
+        "",
+        f"Transistors, revision B, for comparison: the {TRANSISTOR_RUN} (extracted cr_pnp8 and "
+        "cr_res, the other blocks schematic), over all five corners:",
+        "",
+        *transistor_lines(),
+        "",
+        "### Trimmed tempco",
+        "",
+        "Each part that the trim took, at its code, swept as the trim bench sweeps: -20 to 85 C "
+        "in steps of 15 C and 27 C, at the corner's supply, meter off; the box method at "
+        "0.600 V over 105 C. The model_blocks bench builds the nominal Blocks at each of those "
+        "temperatures (codes 12 and 19, as at 27 C). Each part's draws are applied as drawn at "
+        "every temperature, except the emitter voltages (the array's drop and Q3 against Q1), "
+        "which scale with the absolute temperature as an IS ratio's VT ln(ratio) does; the "
+        "sigmas are the corner's own, as above. The box of a trimmed curve is split into its "
+        "curvature, the box of what is left once its least-squares straight line in "
+        "temperature is taken off, and its slope, the rest (a little under zero where the "
+        "residual's box is the wider). The rows 'alone' trim and sweep the "
+        "worst part again with one of its sources drawn and the others nominal.",
+        "",
+        *tempco,
         "",
         "### Untrimmed spread by source",
         "",

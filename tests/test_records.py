@@ -306,3 +306,88 @@ def test_garbled_calls_fail(tmp_path, text):
     (tmp_path / "calls.tsv").write_text(text)
     with pytest.raises(RecordError, match="garbled"):
         records.read_calls(tmp_path / "calls.tsv")
+
+
+# ---- the trimmed curve over temperature ---------------------------------------------------
+
+TEMPS = (-20, 10, 27, 55, 85)
+
+
+@pytest.mark.parametrize("shape, curvature_share", [
+    (lambda t: 1e-5 * t, 0.0),                          # a straight line: all slope
+    (lambda t: 1e-7 * (t - 32.5) ** 2, 1.0),            # symmetric about the span: all curvature
+])
+def test_split_box_of_a_line_and_a_bowl(shape, curvature_share):
+    temps = list(range(-20, 86, 5))
+    box = records.split_box(temps, [0.6 + shape(t) for t in temps])
+    assert box.box == pytest.approx(max(map(shape, temps)) - min(map(shape, temps)), rel=1e-9)
+    assert box.curvature == pytest.approx(curvature_share * box.box, abs=1e-12)
+    assert box.slope == pytest.approx((1 - curvature_share) * box.box, abs=1e-12)
+    assert box.tc_ppm == pytest.approx(box.box / (0.6 * 105) * 1e6, rel=1e-12)
+
+
+def test_split_box_known_answer():
+    # 0, 0, 1 mV at -20, 27, 85 C: the least-squares line has slope 54.33 uV / 5532.7 C^2
+    # = 9.8205 uV/C through 0.3333 mV at 30.67 C, which leaves +0.1642, -0.2973 and
+    # +0.1331 mV: curvature 0.4616 mV of the 1 mV box, slope the other 0.5384 mV
+    b = records.split_box([-20, 27, 85], [0.0, 0.0, 1e-3])
+    assert b.box == pytest.approx(1e-3, rel=1e-12)
+    assert b.curvature == pytest.approx(0.4616e-3, rel=1e-3)
+    assert b.slope == pytest.approx(0.5384e-3, rel=1e-3)
+    with pytest.raises(RecordError):
+        records.split_box([27, 27, 27], [0.6, 0.6, 0.6])
+
+
+def test_emitter_draws_scale_with_absolute_temperature():
+    d = records.at_temp(Draw(dveb=1e-4, veb31=-2e-4, vos=1e-3, m2=1e-2), 85)
+    assert d.dveb == pytest.approx(1e-4 * 358.15 / 300.15, rel=1e-12)
+    assert d.veb31 == pytest.approx(-2e-4 * 358.15 / 300.15, rel=1e-12)
+    assert (d.vos, d.m2) == (1e-3, 1e-2)
+
+
+def sweep_builds(tc=50e-6):
+    """Builds at TEMPS whose fixed R3 moves by tc a degree: a trimmed curve that is a line."""
+    out = {}
+    for t in TEMPS:
+        low, high = builds()
+        for b in (low, high):
+            b.temp, b.r3fix = t, b.r3fix * (1 + tc * (t - 27))
+        out[t] = (low, high)
+    return out
+
+
+def test_corner_tempco_of_a_straight_part():
+    low, high = builds()
+    rec = records.run_corner("tt", low, high, sigmas(**BASE), count=30, sweep=sweep_builds())
+    assert len(rec.boxes) == 30 and not rec.unswept
+    k, code, worst = rec.worst_tc
+    assert worst.tc_ppm == max(b.tc_ppm for _, _, b in rec.boxes)
+    # R3fix is nearly all of R3: about 50 ppm/C of VREF's 0.6 V, a straight line
+    assert rec.nominal_box.tc_ppm == pytest.approx(50, rel=0.1)
+    assert worst.curvature < 1e-3 * worst.box
+    assert set(rec.worst_by_source) == set(records.SOURCES)
+    code_r3, alone = rec.worst_by_source["r3_r2a"]
+    assert alone.curvature < 1e-3 * alone.box
+    lines = records.tempco_lines(rec)
+    assert len(lines) == 2 + len(records.SOURCES) and f"part {k}, code {code}" in lines[1]
+
+
+def test_sweep_round_trip_and_garbled(tmp_path):
+    low, high = builds()
+    sweep = sweep_builds()
+    data = {"blocks": [records.blocks_json(low), records.blocks_json(high)],
+            "sweep": [[records.blocks_json(lo), records.blocks_json(hi)] for lo, hi in sweep.values()]}
+    path = tmp_path / records.OUTPUT
+    path.write_text(json.dumps(data))
+    back = records.read_sweep(path)
+    assert list(back) == list(TEMPS)
+    assert back[85][0].r3fix == pytest.approx(sweep[85][0].r3fix, rel=1e-12)
+    for change in (lambda d: d.pop("sweep"),                          # a bench before the sweep
+                   lambda d: d["sweep"].pop(2),                       # no 27 C
+                   lambda d: d["sweep"][0].reverse(),                 # codes swapped
+                   lambda d: d["sweep"].append(d["sweep"][1])):       # a temperature twice
+        broken = json.loads(json.dumps(data))
+        change(broken)
+        path.write_text(json.dumps(broken))
+        with pytest.raises(RecordError):
+            records.read_sweep(path)
