@@ -57,9 +57,14 @@ signoff: netlist layout
 	status=0; for config in $(filter-out %.limits.toml signoff/cacheref.toml,$(wildcard signoff/*.toml)) signoff/cacheref.toml; do \
 	  signoff run $$config || status=1; done; exit $$status
 
-# Datasheet curves from the logs of the last `make signoff` (needs matplotlib)
+# Datasheet curves from the logs of the last `make signoff` (needs matplotlib); REVA_TRIM, the
+# folder of a `signoff sim signoff/cacheref.toml trim --corner tt --samples 0` run on d01877b
+# (revision A), adds its nominal part dashed for comparison (empty: no reference curve)
+TRIM_RUNS ?= build/signoff/cacheref/spec/trim
+VREF_TEMP_SOURCE ?= extracted cr_pnp8 and cr_res, other blocks schematic
+REVA_TRIM ?=
 plots:
-	$(PYTHON) scripts/plot_vref_temp.py build/signoff/cacheref/spec/trim doc/vref_temp.png "extracted cr_pnp8 and cr_res, other blocks schematic"
+	$(PYTHON) scripts/plot_vref_temp.py $(TRIM_RUNS) doc/vref_temp.png "$(VREF_TEMP_SOURCE)" "$(REVA_TRIM)"
 
 # The short benches, once and outside CI, at the crossings of the specification's ranges that
 # no locked corner holds (crossings/cacheref_crossings.toml), recorded in doc/crossings.md
@@ -74,7 +79,6 @@ datasheet-runs: netlist layout
 # The datasheet's plots from those runs and its figures (build/datasheet/figures.md), with the
 # untrimmed spread from the trim logs of the last `make signoff` (needs matplotlib)
 DATASHEET_SOURCE := schematic blocks with cr_pnp8 and cr_res extracted
-TRIM_RUNS ?= build/signoff/cacheref/spec/trim
 datasheet-plots:
 	$(PYTHON) scripts/plot_datasheet.py build/datasheet doc "$(DATASHEET_SOURCE)" $(TRIM_RUNS)
 

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Plots trimmed VREF against temperature from the trim bench's logs of a signoff run."""
+"""Plots trimmed VREF against temperature from the trim bench's logs of a signoff run.
+
+    plot_vref_temp.py RUNS OUT.png SOURCE [REFERENCE]
+
+RUNS: the trim bench's folder of the run (.../spec/trim). REFERENCE, if given and not empty:
+the folder (--out) of a `signoff sim ... trim --corner tt --samples 0` run of the first-order
+core, revision A (d01877b), whose nominal part is drawn dashed in grey for comparison.
+"""
 
 import re
 import sys
 from pathlib import Path
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 
 POINT = re.compile(r"^code (\d+), ([\d.]+) V, (-?\d+) C, meter off: VREF ([\d.]+) V$")
 CORNERS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red",
@@ -25,8 +27,28 @@ def sweep(log):
     return sorted({(t, v) for t, v, s in points if s == supply})
 
 
-def main(runs, out, source):
+REFERENCE_LABEL = "revision A (d01877b), tt nominal"
+
+
+def reference_log(run):
+    """The nominal tt part's log of a reference run's folder (its --out)."""
+    logs = sorted((Path(run) / "spec" / "trim").glob("tt*/command.log"))
+    logs = [log for log in logs if "_sample_" not in log.parent.name]
+    if len(logs) != 1:
+        raise SystemExit(f"{run}: {len(logs)} nominal tt trim logs, not one")
+    return logs[0]
+
+
+def main(runs, out, source, reference=""):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    if reference:
+        temps, vrefs = zip(*sweep(reference_log(reference)))
+        axis.plot(temps, [1e3 * v for v in vrefs], color="grey", linestyle="--", linewidth=1.5,
+                  label=REFERENCE_LABEL, zorder=3)
     for corner, colour in CORNERS.items():
         samples = sorted(Path(runs).glob(f"{corner}_temp_27_sample_*/command.log"))
         for log in samples:
@@ -45,6 +67,7 @@ def main(runs, out, source):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: plot_vref_temp.py RUNS OUT.png SOURCE (schematic or extracted core)")
-    main(*sys.argv[1:4])
+    if len(sys.argv) not in (4, 5):
+        raise SystemExit("usage: plot_vref_temp.py RUNS OUT.png SOURCE (schematic or extracted core) "
+                         "[REFERENCE (revision A's tt trim run)]")
+    main(*sys.argv[1:5])
