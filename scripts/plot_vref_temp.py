@@ -44,7 +44,7 @@ def main(runs, out, source, reference=""):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    figure, axis = plt.subplots(figsize=(6.4, 4.6))
     if reference:
         temps, vrefs = zip(*sweep(reference_log(reference)))
         axis.plot(temps, [1e3 * v for v in vrefs], color="grey", linestyle="--", linewidth=1.5,
@@ -59,9 +59,10 @@ def main(runs, out, source, reference=""):
     axis.axhspan(600 * 0.996, 600 * 1.004, color="grey", alpha=0.1, label="600 mV +-0.4 %")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("trimmed VREF (mV)")
-    axis.set_title(f"Trimmed VREF, {source}\nthin lines: 20 mismatch samples a corner", fontsize=9)
+    axis.set_title(f"Trimmed VREF (thin lines: 20 mismatch samples a corner)\n{source}", fontsize=8)
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+    # below the axes, clear of the curves
+    axis.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.14))
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
