@@ -157,13 +157,17 @@ untrimmed VREF lies between 8.4 % below and 8.1 % above the nominal part's (the 
 doc/datasheet.md). The model's records (`make model-records` on fe0589b, doc/model_records.md)
 trim all of 1,000 parts a corner in range, at codes 3 to 27, with an untrimmed sigma of
 1.90-2.04 % and a trimmed tempco of 27.8-32.8 ppm/C at worst, of which about three quarters is
-slope (half of that the amplifier's offset) and one quarter curvature.
+slope (half of that the amplifier's offset) and one quarter curvature. The 20 transistor samples
+reach 49.2 ppm/C: the model carries no drift of a mismatch with temperature, so its tempco tail
+is narrower than the transistors' (doc/datasheet.md, Model; signoff/pending, model/tempco_tail).
 
 ![Trimmed VREF against temperature at each corner](doc/vref_temp.png)
 
-The curves are the trim bench's temperature sweeps of revision B (extracted core), plotted by
-`make plots`: each nominal part and its 20 mismatch samples, trimmed at 27 C, with revision A's
-nominal part at tt dashed beside them.
+The curves are the trim bench's temperature sweeps of `signoff sim signoff/cacheref.toml trim
+--samples 20` on 22e7b2d (the circuit and seeds of Run B, extracted core), plotted by `make
+plots`: each nominal part and its 20 mismatch samples, trimmed at 27 C, with revision A's
+nominal part at tt (`signoff sim ... trim --corner tt --samples 0` on d01877b, 16.1 ppm/C)
+dashed beside them.
 
 The trimmed-error rows take the worst of 1.62, 1.8 and 1.98 V after a single trim at 1.8 V with
 the tester's meter on VREF. The crossings of supply, temperature, process skews and passives

@@ -346,10 +346,18 @@ So the goal for every sample is set by slope, not curvature: the corrected core 
 that its amplifier offset (about half), its mirror ratios and its resistor and pnp ratios add.
 Over 1,000 parts the model's worst is 27.8-32.8 ppm/C, well under the 80 ppm/C of the locked
 row; the 20 transistor samples of Run B reach 49.2 ppm/C (slow_cold), so the model's tempco
-tail is narrower than the transistors'. The model applies its draws unchanged at every
-temperature (the emitter drops scaled with absolute temperature), so an offset or ratio that
-drifts with temperature is missing from it; that is the likely part of the gap, and it was not
-run further.
+tail is narrower than the transistors'. The transistors' median over the 20 samples a corner is
+15.6-19.8 ppm/C against the model's 7.2-9.5, while the nominal parts agree (6.38, 5.93, 7.50,
+5.20 and 8.72 ppm/C in both). The transistors' worst part (slow_cold, sample 17, code 11) is an
+almost straight slope of about -3.1 mV over 105 C from a part near the nominal code, which no
+draw of the model's reproduces: the model applies its draws unchanged at every temperature (the
+emitter drops scaled with absolute temperature), so an offset or ratio that drifts with
+temperature is missing from it. That is the likely cause of the gap; it was not run further.
+
+The goal for every sample that the record sets is 35 ppm/C, the model's worst (32.8 ppm/C at
+skew_sf_hot) with a little room. The transistors miss it (49.2 ppm/C worst in Run B, under the
+locked 80); it stays open in signoff/pending (model/tempco_tail) until the model carries the
+mismatch's temperature drift.
 
 ## Revision history
 
