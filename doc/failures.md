@@ -362,3 +362,11 @@ currents, which took a 1/8-unit step down to 0.41 %. Fix: a step of 1/6 unit (se
 1/3, 2/3, 4/3 and 8/3 unit as groups of units in parallel and series), 0.54 % of nominal R3 and
 a span of 18 %. The trimmed error, which is about half a step plus the supply's share, stays
 under the 0.4 % limit (0.312 % worst in Run B).
+
+## Model: R4's current read with the wrong sign
+
+The first reading of R4a and R4b in cacheref/blocks.py took the sign of the current from
+copysign, so at tt the model bench stopped with "cr_res r4a: 0.02 V and -3.97e-08 A give no
+resistance": with Q3 at twice Q1's current density, C sits above A and B and R4 carries current
+out of C. Fix: the sign follows the voltage drop across the resistor, with a test for C above
+and below A and B (tests/test_model.py).
