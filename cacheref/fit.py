@@ -39,7 +39,7 @@ from cacheref.model import Curve, ModelError
 from cacheref.modelbench import METER, ModelBuild
 from cacheref.ngspice import NgspiceError
 from cacheref.trimbench import (BenchError, ROOT, SPAN_C, T_TRIM, TEMPS, VDD_TRIM, _env,
-                                _netlist, _start)
+                                _netlist, _start, print_figures)
 
 T0 = model.kelvin(T_TRIM)
 VT_PER_K = model.K_BOLTZMANN / model.Q_ELECTRON
@@ -364,9 +364,7 @@ def main():
         return 1
     for line in report:
         print(line)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"fit: {time.time() - start:.1f} s", file=sys.stderr)
+    print_figures(figures, "fit", start)
     return 0
 
 

@@ -9,7 +9,7 @@ from cacheref.blocks import DECK as BLOCKS_DECK, BlockRuns, Levels
 from cacheref.model import Blocks, Curve, ModelError
 from cacheref.ngspice import NgspiceError
 from cacheref.trimbench import (BenchError, CircuitFailure, Sample, T_TRIM, TEMPS, VDD_TRIM,
-                                ROOT, _env, _netlist, _start)
+                                ROOT, _env, _netlist, _start, print_figures)
 
 # The macro's deck is the trim bench's, saving the nodes that the model is compared on
 SAVED = ".save v(vref) v(xdut.xcore.b) v(xdut.xcore.eb)"
@@ -269,9 +269,7 @@ def main():
     except (BenchError, ModelError, NgspiceError, OSError) as e:
         print(f"Error: model bench: {e}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"model bench: {time.time() - start:.1f} s", file=sys.stderr)
+    print_figures(figures, "model bench", start)
     return 0
 
 

@@ -134,14 +134,19 @@ def _num(value, what):
     return float(value)
 
 
-def read_blocks(path):
-    """The two nominal builds (CODE_LOW, CODE_HIGH) of the record bench's JSON."""
+def _read_json(path):
+    """The record bench's JSON file, parsed."""
     try:
-        data = json.loads(Path(path).read_text())
+        return json.loads(Path(path).read_text())
     except OSError as e:
         raise RecordError(f"cannot read {path}: {e.strerror}") from None
     except json.JSONDecodeError as e:
         raise RecordError(f"{path}: not JSON ({e.msg})") from None
+
+
+def read_blocks(path):
+    """The two nominal builds (CODE_LOW, CODE_HIGH) of the record bench's JSON."""
+    data = _read_json(path)
     builds = data.get("blocks") if isinstance(data, dict) else None
     if not isinstance(builds, list) or len(builds) != 2:
         raise RecordError(f"{path}: two builds of the blocks are needed")
@@ -154,12 +159,7 @@ def read_blocks(path):
 
 def read_sweep(path):
     """The nominal builds over temperature, {temp: (low, high)}, at the corner's supply."""
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as e:
-        raise RecordError(f"cannot read {path}: {e.strerror}") from None
-    except json.JSONDecodeError as e:
-        raise RecordError(f"{path}: not JSON ({e.msg})") from None
+    data = _read_json(path)
     points = data.get("sweep") if isinstance(data, dict) else None
     if not isinstance(points, list):
         raise RecordError(f"{path}: no temperature sweep")

@@ -185,6 +185,13 @@ def run():
     }
 
 
+def print_figures(figures, bench, start):
+    """The figures as signoff reads them, one `name = value` a line, and the bench's time."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"{bench}: {time.time() - start:.1f} s", file=sys.stderr)
+
+
 def main():
     start = time.time()
     try:
@@ -198,9 +205,7 @@ def main():
     except (BenchError, NgspiceError, OSError) as e:
         print(f"Error: trim bench: {e}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"trim bench: {time.time() - start:.1f} s", file=sys.stderr)
+    print_figures(figures, "trim bench", start)
     return 0
 
 
