@@ -8,7 +8,9 @@ cacheref start-up with an emulated amplifier input error
 * M1/M2 ratio error e I Z_B (sigma(e) 1.36 % from 100 draws at 0.88 uA, Z_B 160 k, 1.96 mV),
 * 2.05 mV together. The mirror devices are now six times larger (about 0.8 mV) and the lvt
 * load puts the amplifier near 0.76 mV, about 1.1 mV together, so 6 mV was over 5 sigma; the
-* buffered compensation raised the amplifier's sigma to 1.72 mV, so 6 mV is now 3.5 sigma.
+* buffered compensation raised the amplifier's sigma to 1.72 mV (3.5 sigma), and revision B's
+* lower currents brought it to 1.15-1.19 mV (amp_offset bench, doc/model_records.md), so 6 mV
+* is about 5 sigma of the amplifier alone.
 * A positive vos lifts INP over B, so the amplifier reads too much current and leans
 * towards the weak state; a negative one the other way.
 .param vos=6m

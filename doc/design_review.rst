@@ -253,7 +253,7 @@ The runs named below:
      - Own row tempco_curvature (at most 8 ppm/C), Run B: 6.38 ppm/C at tt (revision A 16.1).
        trimmed_tempco, Run B: 43.2-49.2 ppm/C worst a corner, limit 80. Run K: the fit
        predicts the circuit at 6.38 ppm/C. Planted fault bias_m5_double (M5 at twice M1)
-       caught by tempco_curvature in Run B (117.6 ppm/C on the schematic blocks).
+       caught by tempco_curvature in Run B (115.6 ppm/C, extracted core).
    * - S3. Q3 outside the pnp array or its bias outside the mirror's centroid puts about
        50 mV times the ratio error of PTAT on VREF, and R4 raises the error gain from 6.1 to
        about 10.

@@ -86,19 +86,21 @@ R2b at 60 units, R1 at 5.75 and R3 at 28 1/3 refitted around them; every current
 tempco of the nominal part at tt is 6.38 ppm/C (own row tempco_curvature, at most 8).
 
 The fit is a command of the model, `make fit` (`signoff sim signoff/cacheref.toml fit --corner
-tt --schematic`, cacheref/fit.py), which runs the blocks at tt over -20..85 C and prints: eta
+tt --schematic`, cacheref/fit.py; run on 69bca77's circuit, schematic blocks, model figures),
+which runs the blocks at tt over -20..85 C and prints: eta
 5.65 and V_G0 1.109 V from Q1 at a fixed current; Q1's current going as T^0.53 and Q3's as
 T^-0.33 at the core's own currents; R4 = R2/(eta - 1) = 12.9 units by the first-order rule, 10.1
 with the measured orders; the circuit's values predicted at 6.38 ppm/C (the macro gives 6.38);
 and the best of 1,365 candidates in the model, 0.98 ppm/C at R4 14 units with M5 twice M1, or
 2.9 ppm/C at R4 11 units with M5 as drawn. Those candidates were not taken: R4 lowers Z_B - Z_A,
-so the gain from an input error to VREF, 6.1 in revision A, is 8.9 at R4 21 units and, estimated
-from the exploration sweeps, about 11 at 11 units, and M5 at twice M1 takes the supply at
-the worst crossing past 5 uA. At R4 21 units the 100 samples of Run B trim at codes 9 to 24 of
+so the gain from an input error to VREF, 6.1 in revision A, is 8.9 at R4 21 units (Run B's
+model bench) and, estimated from quick ngspice sweeps of the schematic blocks in a scratch
+folder (not kept), about 11 at 11 units; and M5 at twice M1 adds about 0.76 uA of branch
+current (the fit's model figure), which takes the supply at the worst crossing past 5 uA. At R4 21 units the 100 samples of Run B trim at codes 9 to 24 of
 0 to 31 (the nominal part at 14); doc/failures.md records the attempts that set these values.
 
 The planted fault tests/faults/bias_m5_double.patch (M5 drawn at twice M1's width) is caught by
-tempco_curvature (117.6 ppm/C at tt on the schematic blocks).
+tempco_curvature (115.6 ppm/C at tt in Run B's fault check, extracted core).
 
 Revision A, the first-order core, as signed off in Run U (`signoff run signoff/cacheref.toml` on
 d01877b, the same corners and samples, the same netlist labels):
