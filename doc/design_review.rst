@@ -290,6 +290,6 @@ The runs named below:
        the README.
      - CI on a fresh clone of 4c8ba70 with ../shared beside it, alone on 8 cores: 29 minutes
        (1744 s), green; with a second clone beside it on the same cores, 55 minutes each.
-       Revision B, with the trim bench's step at 0.5 us: 18 minutes on fresh clones, green:
-       1061 s on 5e25075 alone, without ../shared, PDK unset and HOME empty; 1054 s on 1e4e5d5
-       with ../shared beside it, with up to three cores busy with a records run.
+       Revision B, with the trim bench's step at 0.5 us: green on fresh clones of 8cf13f9,
+       1121 s with ../shared beside it and 1011 s with nothing beside it and PDK unset, each
+       alone with an empty HOME.

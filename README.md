@@ -209,15 +209,15 @@ model's 1,000 parts a corner from block mismatch sigmas, trimmed), `make plots` 
 benches have [[bench]] entries in signoff/cacheref.toml that no row reads, and `signoff run`
 leaves such benches out, so CI does not run them.
 
-CI took 18 minutes on fresh clones of revision B: 1061 s on 5e25075 with no ../shared beside
-it, PDK unset and HOME empty (`env -i` with PATH, PDK_ROOT and PYTHON_EXE only), alone on this
-8-core machine; and 1054 s on 1e4e5d5 with ../shared beside it, PDK set and HOME on a folder
-that does not exist, while a records run used up to three of the cores. Both gave SIGNOFF OPEN
-for the macro (only startup_margin open) and SIGNOFF PASS for cr_pnp8 and cr_res; without
-../shared, signoff's lock check reads N/A. Revision A's CI took 29 minutes (1744 s) alone on the
-same cores: the trim bench's transient step went from 0.1 us to 0.5 us (the same VREF to 0.1 uV
-at every point of a tt trim), which halves the trim rows and the model bench, the two largest
-parts of CI.
+CI took 19 minutes (1121 s) on a fresh clone of 8cf13f9 with ../shared beside it and a fresh
+empty HOME, alone on this 8-core machine, and 17 minutes (1011 s) on a fresh clone of the same
+commit with nothing beside it, PDK unset and a fresh empty HOME, run after it; earlier clones
+of revision B took 1054-1079 s. Each gave SIGNOFF OPEN for the macro (only startup_margin
+open) and SIGNOFF PASS for cr_pnp8 and cr_res; without ../shared, signoff's lock check reads
+N/A. Revision A's CI took 29 minutes (1744 s) alone on the same cores: the trim bench's
+transient step went from 0.1 us to 0.5 us (the same VREF to 0.1 uV at every point of a tt
+trim), which halves the trim rows and the model bench, the two largest parts of CI. This
+paragraph was written after those runs; no other file changed since 8cf13f9.
 
 ## Layout of the project
 
