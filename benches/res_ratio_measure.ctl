@@ -2,14 +2,14 @@
 * with the sources va (A), vb (B), veb (EB) and vref (VREF) and S4..S0 open. At the first
 * point C is at A's and B's level, so R4a and R4b carry nothing; the second point's extra
 * currents out of C are theirs. R2a sets the unit: u = R2a/n_r2.
-* Segment errors are in ppm of nominal R3 (code 14: 28 1/3 + 14/6 units).
+* Segment errors are in ppm of nominal R3 (code 15: 29 1/2 + 15/6 units).
 * The schematic's unit counts (scripts/gen_res.py); the segments are 16, 8, 4, 2, 1 LSB.
-let n_r1 = 5.75
-let n_r2 = 60
+let n_r1 = 6
+let n_r2 = 62.5
 let n_r4 = 21
-let n_r3 = 28 + 1/3
+let n_r3 = 29.5
 let n_lsb = 1/6
-let n_r3nom = n_r3 + 14*n_lsb
+let n_r3nom = n_r3 + 15*n_lsb
 let npt = length(v(c))
 let last = npt - 1
 let ir2a = -i(va)[0]

@@ -19,7 +19,7 @@ BITS = 5
 RON_LSB = 0.0085               # Ron / LSB: 38 Ohm / 4.45 kOhm (LSB 1/6 unit); revision A's
                                # 0.0115 (LSB 1/8 unit) came from a code sweep at tt, 27 C
 VMIN = 0.45                    # below it the core is not in its working state (benches/working.ctl)
-SPAN_NOMINAL = 31 / 170        # (VREF(31) - VREF(0)) / VREF(0): 31 LSB over R3fix = 170 LSB
+SPAN_NOMINAL = 31 / 177        # (VREF(31) - VREF(0)) / VREF(0): 31 LSB over R3fix = 177 LSB
 SPAN_FACTOR = 2.0              # a span off by more than this is a garbled measurement
 AGREE_STEPS = 2.0              # re-measured codes within this many steps of the prediction
 

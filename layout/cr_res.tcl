@@ -11,17 +11,17 @@
 # then its nets and codes in turn. A series code is one group a strip; a parallel code, all
 # its strips one group. A chain turns at each group and takes its strips left to right.
 set chains {
-    {R2a N A a VSS}
-    {R2b N B b VSS}
+    {R2a N A a AP m VSS}
+    {R2b N B b BP n VSS}
     {R4a N A c C}
     {R4b N B d C}
-    {R1  N B 1 N1 2 N2 4 EB}
+    {R1  N B 1 EB}
     {R3  N VREF r R3P e S4}
-    {RS4 S S4 k P1 K P2 L S3}
-    {RS3 S S3 j Q1 J S2}
-    {RS2 S S2 h Q2 H S1}
-    {RS1 S S1 g S0}
-    {RS0 N S0 f VSS}
+    {RS4 N S4 k P1 K P2 L S3}
+    {RS3 N S3 j Q1 J S2}
+    {RS2 N S2 h Q2 H S1}
+    {RS1 N S1 g S0}
+    {RS0 S S0 f VSS}
 }
 set series {a b c d r 1 k j}
 
@@ -47,11 +47,11 @@ set series {a b c d r 1 k j}
 #     keeps (R4 - 3) / 2 of each, with C on S; for an even count take them out of the middle
 #     ("J e 1 j g"), keep R4 / 2 of each in `right` and move C to track(N). With an even R1
 #     and an odd R4, a dummy x takes the centre: "J e cdd x ccd j g".
-set middle "J e cdd 1 ccd j g"
+set middle "J r cdd x ccd j g"
 set right {
     e kKKK hhh J g fff
-    abba cddc abba r cddc r abba r abba r 4 abba 2 r r abba 1 abba abba r
-    cddc r abba r abba r abba 4 cd r abba r r abba 1 abba cddc abba r
+    abba cddc abba r cddc r abba r abba r 1 abba mn r r abba 1 abba abba r
+    cddc r abba r abba r abba 1 cd r abba r r abba abba cddc abba r ab
 }
 proc mirrored {middle right} {
     set half [join $right ""]
@@ -64,8 +64,8 @@ set seq [mirrored $middle $right]
 # codes of R2a, R2b, R4a, R4b, R3 and R1 take track numbers that add up to 5 over N and S:
 # equal stub lengths per unit. Nets may share a track where their spans stay a pitch apart
 # (the script checks that, and that no net but VSS has strip ends on both sides).
-set track(N) {a_* b_* c_* d_* {r_* VREF} 1_* k_* A B VSS N2 P2 Q1 Q2 S0 R3P}
-set track(S) {1_* r_* d_* c_* b_* a_* N1 EB S4 P1 S3 S2 S1 VSS C}
+set track(N) {a_* b_* c_* d_* {r_* VREF} 1_* A B VSS AP BP EB S4 P1 S3 S2 S1}
+set track(S) {1_* r_* d_* c_* b_* a_* k_* P2 Q1 Q2 S0 R3P VSS C}
 set ports {A B C EB VREF S4 S3 S2 S1 S0 VSS}
 
 set pitch 1.17 ;# strip pitch of the generator

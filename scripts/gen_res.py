@@ -3,7 +3,7 @@
 R4a and R4b of the curvature branch included.
 
 A resistor is a chain of groups between two nets, and a group is one unit or several units in
-parallel, so R1 = 5 + 1/2 + 1/4 units is the chain [1, 1, 1, 1, 1, 2, 4].
+parallel, so R2a = 62 + 1/2 units is the chain [1] * 62 + [2].
 """
 
 from pathlib import Path
@@ -13,17 +13,17 @@ HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {
 
 # name, top net, bottom net, groups (units in parallel in each group, in series)
 RESISTORS = [
-    ("R1", "B", "EB", [1, 1, 1, 1, 1, 2, 4], "R1 = 5.75 units: R2/R1 = 10.43 with R4 in place sets the PTAT share"),
-    ("R2a", "A", "VSS", [1] * 60, "R2a = 60 units: VEB1 current; 60, not 51, keeps the supply under 5 uA with M5"),
-    ("R2b", "B", "VSS", [1] * 60, "R2b = 60 units, matched to R2a"),
+    ("R1", "B", "EB", [1] * 6, "R1 = 6 units: R2/R1 = 10.42 with R4 in place sets the PTAT share"),
+    ("R2a", "A", "VSS", [1] * 62 + [2], "R2a = 62 1/2 units: VEB1 current; sets R3 at the nominal code, and so the step, to 1/6 unit in 0.515 %"),
+    ("R2b", "B", "VSS", [1] * 62 + [2], "R2b = 62 1/2 units, matched to R2a"),
     ("R4a", "A", "C", [1] * 21, "R4a = 21 units: (VEB1 - VEB3) / R4a takes VEB1's curvature off A"),
     ("R4b", "B", "C", [1] * 21, "R4b = 21 units, matched to R4a, the same off B"),
-    ("R3", "VREF", "S4", [1] * 28 + [3], "R3 fixed = 28 1/3 units: the nominal part trims near code 14, the samples centre near 17"),
+    ("R3", "VREF", "S4", [1] * 29 + [2], "R3 fixed = 29 1/2 units: the nominal part trims to code 15 or 16"),
     ("RS4", "S4", "S3", [1, 1, 3, 3], "segment 4: 8/3 unit, 16 LSB"),
     ("RS3", "S3", "S2", [1, 3], "segment 3: 4/3 unit, 8 LSB"),
     ("RS2", "S2", "S1", [3, 3], "segment 2: 2/3 unit, 4 LSB"),
     ("RS1", "S1", "S0", [3], "segment 1: 1/3 unit, 2 LSB"),
-    ("RS0", "S0", "VSS", [6], "segment 0: 1/6 unit, 1 LSB = 0.54 % of nominal R3"),
+    ("RS0", "S0", "VSS", [6], "segment 0: 1/6 unit, 1 LSB = 0.515 % of nominal R3"),
 ]
 PORTS = ["A", "B", "C", "EB", "VREF", "S4", "S3", "S2", "S1", "S0", "VSS"]
 

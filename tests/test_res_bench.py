@@ -7,12 +7,12 @@ import pytest
 from decks import CASES, run_deck
 
 CASE = CASES / "res_known.sp"
-NOMINAL = {"r1": 5.75, "r2a": 60, "r2b": 60, "r4a": 21, "r4b": 21, "r3": 28 + 1 / 3,
+NOMINAL = {"r1": 6, "r2a": 62.5, "r2b": 62.5, "r4a": 21, "r4b": 21, "r3": 29.5,
            "rs4": 8 / 3, "rs3": 4 / 3, "rs2": 2 / 3, "rs1": 1 / 3, "rs0": 1 / 6}
 FIGURES = ["r2_r1_err_ppm", "r2b_r2a_err_ppm", "r3_r2_err_ppm", "r4_r2_err_ppm", "r4b_r4a_err_ppm",
            "seg_err_ppm", "ratio_err_ppm"]
-CHAIN = 28 + 1 / 3 + 31 / 6   # R3 and every segment, in units
-R3_NOMINAL = 28 + 1 / 3 + 14 / 6   # R3 at code 14, the unit of the segment errors
+CHAIN = 29.5 + 31 / 6   # R3 and every segment, in units
+R3_NOMINAL = 29.5 + 15 / 6   # R3 at code 15, the unit of the segment errors
 
 
 def run(folder, change=None, drop=(), rename=None, swap=None):
@@ -42,15 +42,15 @@ def test_exact_counts_give_no_error(tmp_path):
 
 
 @pytest.mark.parametrize("change, name, ppm", [
-    ({"r1": 5.75 * (1 - 200e-6)}, "r2_r1_err_ppm", 1 / (1 - 200e-6) * 1e6 - 1e6),   # R1 low: R2/R1 high
-    ({"r2b": 60 * (1 - 300e-6)}, "r2b_r2a_err_ppm", -300),
-    ({"r3": 28 + 1 / 3 + CHAIN * 150e-6}, "r3_r2_err_ppm", 150),
-    ({"r2a": 60 * (1 + 100e-6)}, "r3_r2_err_ppm", 1 / (1 + 100e-6) * 1e6 - 1e6),    # R2a is the unit
+    ({"r1": 6 * (1 - 200e-6)}, "r2_r1_err_ppm", 1 / (1 - 200e-6) * 1e6 - 1e6),   # R1 low: R2/R1 high
+    ({"r2b": 62.5 * (1 - 300e-6)}, "r2b_r2a_err_ppm", -300),
+    ({"r3": 29.5 + CHAIN * 150e-6}, "r3_r2_err_ppm", 150),
+    ({"r2a": 62.5 * (1 + 100e-6)}, "r3_r2_err_ppm", 1 / (1 + 100e-6) * 1e6 - 1e6),    # R2a is the unit
     ({"r4a": 21 * (1 + 200e-6)}, "r4_r2_err_ppm", 200),
     ({"r4a": 21 * (1 + 200e-6)}, "r4b_r4a_err_ppm", 1 / (1 + 200e-6) * 1e6 - 1e6),  # R4a is R4b's unit
     ({"r4b": 21 * (1 - 150e-6)}, "r4b_r4a_err_ppm", -150),
     ({"r4b": 21 * (1 - 150e-6)}, "r4_r2_err_ppm", 0),
-    ({"r2a": 60 * (1 + 100e-6)}, "r4_r2_err_ppm", 1 / (1 + 100e-6) * 1e6 - 1e6),
+    ({"r2a": 62.5 * (1 + 100e-6)}, "r4_r2_err_ppm", 1 / (1 + 100e-6) * 1e6 - 1e6),
 ])
 def test_known_ratio_errors(tmp_path, change, name, ppm):
     found, _ = run(tmp_path, change)
@@ -59,17 +59,17 @@ def test_known_ratio_errors(tmp_path, change, name, ppm):
 
 @pytest.mark.parametrize("segment", ["rs4", "rs3", "rs2", "rs1", "rs0"])
 def test_segment_error_in_ppm_of_nominal_r3(tmp_path, segment):
-    # 0.001 unit too low is 32.6 ppm of the 30.67 units of nominal R3, whichever segment
+    # 0.001 unit too low is 31.3 ppm of the 32 units of nominal R3, whichever segment
     found, _ = run(tmp_path, {segment: NOMINAL[segment] - 0.001})
     assert found["seg_err_ppm"] == pytest.approx(0.001 / R3_NOMINAL * 1e6, abs=0.01)
     assert found["r3_r2_err_ppm"] == pytest.approx(-0.001 / CHAIN * 1e6, abs=0.01)
 
 
 @pytest.mark.parametrize("change, worst", [
-    ({"r2b": 60 * (1 - 300e-6), "rs4": 8 / 3 + 0.001}, 300),    # a ratio worst, a segment second
-    ({"r2b": 60 * (1 + 20e-6), "rs0": 1 / 6 + 0.002}, 0.002 / R3_NOMINAL * 1e6),  # a segment worst
-    ({"r1": 5.75 * (1 + 500e-6), "r2b": 60 * (1 + 100e-6)}, 1e6 - 1 / (1 + 500e-6) * 1e6),  # a negative error worst
-    ({"r4b": 21 * (1 - 400e-6), "r2b": 60 * (1 + 100e-6)}, 400),  # R4b/R4a worst
+    ({"r2b": 62.5 * (1 - 300e-6), "rs4": 8 / 3 + 0.001}, 300),    # a ratio worst, a segment second
+    ({"r2b": 62.5 * (1 + 20e-6), "rs0": 1 / 6 + 0.002}, 0.002 / R3_NOMINAL * 1e6),  # a segment worst
+    ({"r1": 6 * (1 + 500e-6), "r2b": 62.5 * (1 + 100e-6)}, 1e6 - 1 / (1 + 500e-6) * 1e6),  # a negative error worst
+    ({"r4b": 21 * (1 - 400e-6), "r2b": 62.5 * (1 + 100e-6)}, 400),  # R4b/R4a worst
     ({"r4a": 21 * (1 + 50e-6), "r4b": 21 * (1 + 50e-6), "rs0": 1 / 6 + 0.001}, 50),  # R4/R2 worst
 ])
 def test_worst_in_both_orders(tmp_path, change, worst):

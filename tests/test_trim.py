@@ -7,7 +7,7 @@ from cacheref import trim
 from cacheref.trim import TrimError
 
 CASES = Path(__file__).parent / "cases"
-R3FIX = 170                    # LSB: 28 1/3 units of 1/6
+R3FIX = 177                    # LSB: 29 1/2 units of 1/6
 
 
 def part(scale, rho=trim.RON_LSB, extra=None):

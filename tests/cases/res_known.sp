@@ -1,6 +1,6 @@
 resistor ratio arithmetic on ideal resistors
 * values in units of 26.7 kOhm, as the schematic counts them
-.param r1=5.75 r2a=60 r2b=60 r4a=21 r4b=21 r3=28.333333333333332 rs4=2.6666666666666665 rs3=1.3333333333333333 rs2=0.6666666666666666 rs1=0.3333333333333333 rs0=0.16666666666666666
+.param r1=6 r2a=62.5 r2b=62.5 r4a=21 r4b=21 r3=29.5 rs4=2.6666666666666665 rs3=1.3333333333333333 rs2=0.6666666666666666 rs1=0.3333333333333333 rs0=0.16666666666666666
 va a 0 dc 0.65
 vb b 0 dc 0.65
 vc c 0 dc 0.65
