@@ -4,10 +4,12 @@ Design review of cacheref
 Findings D1 to D10 come from the review of the plan held before any circuit existed; R1 to R7
 from the review of the first cut and of the plan for the drawn core and the model; the four
 rows after R7 from a second reading of the plan and the specification; S1 to S6 from the review
-of the specification as built and of the plan for the stages after it. Each row gives the failing
+of the specification as built and of the plan for the stages after it. U1 to U8 come from the review
+of revision B as built and of the plan for revision C and the drawn macro. Each row gives the failing
 case, its severity, the fix that went in (or the reason for none) and the test or run that
-covers it, with what that run gave. Every row's covering part is built, except those of S4 and
-S5 and the drawn half of S3, which belong to the next stage and are listed in signoff/pending.
+covers it, with what that run gave. Every row's covering part is built, except those of S4, S5,
+U4 and U5 and the drawn half of S3, which belong to the drawing stage, and those of U1 to U3,
+which are open; all are listed in signoff/pending.
 
 The runs named below:
 
@@ -40,6 +42,9 @@ The runs named below:
 - **Run M**: ``make model-records`` on commit 9722dcb (doc/model_records.md): block mismatch
   sigmas from 20 samples of each block bench a corner, then 1,000 model parts a corner, each
   trimmed by the product procedure.
+- **Run C**: ``signoff run`` on every configuration on commit 73a861e, the trim step of revision
+  C (R2a and R2b 62 1/2 units, R1 6, R3 fixed 29 1/2) with the own row trim_step; cr_res
+  redrawn, the amplifier and start-up of revision B.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +298,54 @@ The runs named below:
        Revision B, with the trim bench's step at 0.5 us: green on fresh clones of 8cf13f9,
        1121 s with ../shared beside it and 1011 s with nothing beside it and PDK unset, each
        alone with an empty HOME.
+   * - U1. The offset budget cannot be met on the buffer alone: the pair (0.43 mV) and the
+       load N1/N2 (0.71 mV) already give 0.83 mV, and PB, PC1 and PC2 on G share M0's gm/I.
+     - serious
+     - Not built. Three attempts (doc/failures.md, "Revision C: the amplifier's offset against
+       its start-up") put the buffer's PMOS on a filtered gate of their own with larger sinks
+       and load and reached 0.59-0.63 mV of shares at tt, but each broke the start-up (up to
+       197-400 us). Revision B's amplifier stays.
+     - Open in signoff/pending (revC/offset). The split of revision B's 1.46 mV by device
+       group is in the failure note; the amp_offset bench (no row reads it) gives the sigma.
+   * - U2. A sink in strong inversion does not fit under X at fast_hot, and a larger sink puts
+       R's pole inside the UGB.
+     - serious
+     - Not built, with U1. In the attempts the sink was moderate inversion on the filtered
+       gate, so R carried no loop signal; the phase margin held at 66.8-70.8 degrees, and R's
+       capacitance was what broke the start-up.
+     - Open in signoff/pending (revC/offset).
+   * - U3. Start-up overshoots 9-42 % after fast ramps, falls back to 0.2-0.3 V and settles in
+       76-131 us; brown-out and stalled supplies recover in up to 88 and 125 us.
+     - serious
+     - Not built. The attempts fed S through the buffer's source during the kick, pulled K and
+       R, and charged the sense node from VDD; none settled faster on every case.
+     - startup_margin stays open in signoff/pending with Run C's figure; the overshoot
+       figure and the recovery curves are listed there too (revC/startup).
+   * - U4. Once a leaf cell is drawn, planted faults that patch only its schematic no longer
+       reach the netlist.
+     - serious
+     - Applies when the remaining leaf cells are drawn; no fault patches a drawn cell today
+       (cr_pnp8's fault patches its layout script, the four circuit faults patch schematic
+       cells).
+     - The four circuit faults in Run C; listed with the drawing stage (review/S4-S5).
+   * - U5. Area: the drawn arrays, the MIM and the gates come to about 0.048 mm2 before wiring.
+     - serious
+     - Applies to the drawn top cell; cr_res grew to 26362 um2 with the new resistor values.
+     - Listed with the drawing stage (review/S4-S5).
+   * - U6. Noise at skew_sf_hot: without the amplifier the total is still about 2.40 uV/rtHz.
+     - minor
+     - None: the stretch row stays out of reach there.
+     - noise_1k in Run C, printed and gating nothing (stretch/noise_1k in signoff/pending).
+   * - U7. The trim step of 1/6 unit was 0.535-0.548 % of VREF, over the specification's
+       0.5 % steps, and nothing listed it.
+     - minor
+     - R2a and R2b 62 1/2 units and R1 6 (R2/R1 10.42), R4 21, R3 fixed 29 1/2 units: the LSB
+       of 1/6 unit is 0.515 % of VREF at the nominal code, and 31 steps span 16 %. cr_res
+       redrawn (doc/failures.md, "Revision C: the trim step").
+     - Own row trim_step at tt (0.513-0.52 %), Run C: 0.515 %; 3.079-3.090 mV from code 0 to 31 at the five corners. The trim rows' logs of
+       Run C: the nominal part at code 15 at four corners and 16 at skew_sf_hot, the 100 samples at codes 10-26, at least five codes from either end. signoff/cr_res.toml, Run C: SIGNOFF PASS, 26362 um2.
+   * - U8. CI time: the supply-step landing took 32 minutes in its own CI.
+     - moderate
+     - Benches that only the datasheet reads stay make targets; the trim_step bench takes
+       about 5 s.
+     - CI minutes of this landing in the README.

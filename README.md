@@ -1,11 +1,12 @@
 # cacheref
 
 cacheref is a 0.600 V current-mode bandgap reference (the Banba topology) for SKY130, built as a
-hard macro on the 1.8 V devices of sky130A. It draws about 3.9 uA from a 1.62-1.98 V supply,
+hard macro on the 1.8 V devices of sky130A. It draws about 3.7 uA from a 1.62-1.98 V supply,
 works from -20 to 85 C into a 2 pF load, and is trimmed once at 27 C with a 5-bit code on static
 pins. It feeds the retention regulator of SRAM caches that stay on while the cores sleep, so it
 has no enable and must start by itself from any supply ramp. This is revision B, with a
-curvature-corrected core; revision A, the first-order core, is kept as history below.
+curvature-corrected core, and the first part of revision C: a trim step of 0.515 %. Revision A,
+the first-order core, is kept as history below.
 
 ```
  VDD ──┬──────────┬──────────┬──────────┬──────────┬──────────┐
@@ -38,9 +39,9 @@ VDD, so a supply step moves no charge through the capacitor.
 
 ## Results
 
-Figures from `signoff run signoff/cacheref.toml` on commit 69bca77 (Run B, revision B, SIGNOFF
-OPEN: every locked row met at all five corners, the four planted faults caught; open is only the
-own row startup_margin, listed in signoff/pending). The drawn core, cr_pnp8 and cr_res, ran
+Figures from `signoff run signoff/cacheref.toml` on commit 73a861e (Run C, revision B with the
+trim step of revision C, SIGNOFF OPEN: every locked row met at all five corners, the four planted
+faults caught; open is only the own row startup_margin, listed in signoff/pending). The drawn core, cr_pnp8 and cr_res, ran
 extracted from its layout (capacitance); cr_mirror, cr_amp, cr_trim, cr_startup and cr_filter ran
 from their schematics. signoff labels such a figure "on the schematic" because some blocks are
 schematics; the column "netlist" below says which. Trim rows use 20 fixed-seed mismatch samples
@@ -50,24 +51,25 @@ fast_hot (ff, 1.98 V, 85 C, low R and C), skew_fs_cold (fs: slower NMOS, faster 
 
 | row | limit | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot | netlist |
 |---|---|---|---|---|---|---|---|
-| supply current (tt only) | <= 5 uA | 3.88 | | | | | schematic and extracted core |
+| supply current (tt only) | <= 5 uA | 3.72 | | | | | schematic and extracted core |
 | trim code in range | 1 | 20 of 20 | 20 of 20 | 20 of 20 | 20 of 20 | 20 of 20 | extracted core |
-| trimmed VREF error at 27 C, % | <= 0.4 | 0.296 | 0.307 | 0.297 | 0.312 | 0.285 | extracted core |
-| trimmed tempco, -20..85 C, ppm/C | <= 80 | 46.7 | 49.2 | 43.2 | 46.5 | 44.1 | extracted core |
-| PSRR, DC to 1 kHz, dB | >= 40 | 50.6 | 48.3 | 51.9 | 50.0 | 49.9 | extracted core |
-| phase margin, deg | >= 55 | 67.7 | 71.3 | 64.7 | 68.5 | 68.0 | extracted core |
-| start-up, 1 us / 10 us / 1 ms ramps, us | <= 200 | 102.2 | 131.2 | 77.9 | 105.4 | 105.6 | schematic and extracted core |
-| VREF at typical, trimmed, % | <= 0.4 | 0.061 | | | | | schematic and extracted core |
-| VREF at every corner, trimmed, % | <= 0.4 | 0.061 | 0.176 | 0.093 | 0.202 | 0.245 | schematic and extracted core |
-| model against transistors, trimmed VREF over -20..85 C, mV | <= 1 | 0.0014 | 0.0013 | 0.0012 | 0.0012 | 0.0016 | model and extracted core |
-| noise at 1 kHz (stretch), uV/rtHz | <= 2 | **3.33, missed** | **3.12, missed** | **3.59, missed** | **2.91, missed** | **4.11, missed** | extracted core |
-| trimmed tempco at typical (stretch), ppm/C | <= 30 | 6.38 | | | | | extracted core |
-| trimmed tempco at typical, curvature-corrected core (own row), ppm/C | <= 8 | 6.38 | | | | | extracted core |
-| supply step, 100 mV with 1 us edges (own row), % | <= 2 | 0.54 | 0.56 | 0.54 | 0.58 | 0.52 | schematic and extracted core |
-| start-up within 100 us at 1.62, 1.8 and 1.98 V (own row), us | <= 100 | **115.1, missed** | **131.2, missed** | 95.5 | **105.4, missed** | **126.9, missed** | schematic and extracted core |
-| start-up with +-6 mV input error, codes 0 and 31 (own row), us | <= 200 | 109.2 | 139.5 | 82.6 | 111.3 | 113.1 | schematic and extracted core |
-| start-up at both supply ends (own row), us | <= 200 | 115.1 | 131.2 | 95.5 | 105.4 | 126.9 | schematic and extracted core |
-| start-up at 1.8 V, both temperature ends (own row), us | <= 200 | 102.2 | 124.6 | 84.6 | 95.7 | 113.2 | schematic and extracted core |
+| trimmed VREF error at 27 C, % | <= 0.4 | 0.298 | 0.274 | 0.277 | 0.291 | 0.303 | extracted core |
+| trimmed tempco, -20..85 C, ppm/C | <= 80 | 51.0 | 53.4 | 47.2 | 50.7 | 48.2 | extracted core |
+| PSRR, DC to 1 kHz, dB | >= 40 | 50.2 | 48.0 | 51.5 | 49.7 | 49.6 | extracted core |
+| phase margin, deg | >= 55 | 67.6 | 71.2 | 64.7 | 68.4 | 67.9 | extracted core |
+| start-up, 1 us / 10 us / 1 ms ramps, us | <= 200 | 104.8 | 134.0 | 79.8 | 107.8 | 108.3 | schematic and extracted core |
+| VREF at typical, trimmed, % | <= 0.4 | 0.116 | | | | | schematic and extracted core |
+| VREF at every corner, trimmed, % | <= 0.4 | 0.116 | 0.037 | 0.235 | 0.063 | 0.170 | schematic and extracted core |
+| model against transistors, trimmed VREF over -20..85 C, mV | <= 1 | 0.0013 | 0.0015 | 0.0012 | 0.0012 | 0.0018 | model and extracted core |
+| noise at 1 kHz (stretch), uV/rtHz | <= 2 | **3.41, missed** | **3.19, missed** | **3.67, missed** | **2.97, missed** | **4.20, missed** | extracted core |
+| trimmed tempco at typical (stretch), ppm/C | <= 30 | 6.64 | | | | | extracted core |
+| trimmed tempco at typical, curvature-corrected core (own row), ppm/C | <= 8 | 6.64 | | | | | extracted core |
+| trim step at typical (own row), % of VREF | 0.513-0.52 | 0.515 | | | | | schematic and extracted core |
+| supply step, 100 mV with 1 us edges (own row), % | <= 2 | 0.55 | 0.57 | 0.54 | 0.59 | 0.53 | schematic and extracted core |
+| start-up within 100 us at 1.62, 1.8 and 1.98 V (own row), us | <= 100 | **117.5, missed** | **134.0, missed** | 97.6 | **107.8, missed** | **129.5, missed** | schematic and extracted core |
+| start-up with +-6 mV input error, codes 0 and 31 (own row), us | <= 200 | 111.9 | 142.5 | 84.6 | 113.8 | 115.8 | schematic and extracted core |
+| start-up at both supply ends (own row), us | <= 200 | 117.5 | 134.0 | 97.6 | 107.8 | 129.5 | schematic and extracted core |
+| start-up at 1.8 V, both temperature ends (own row), us | <= 200 | 104.8 | 127.6 | 86.5 | 97.9 | 116.0 | schematic and extracted core |
 | trim switch on-resistance (own row), Ohm | <= 40 | 29.0 | 34.4 | 27.5 | 32.9 | 26.6 | schematic |
 
 Each cell is the worst over that corner's runs. The supply-step row holds the settled macro at
@@ -131,13 +133,30 @@ worst sample grew by 1.39 times, near the gain's ratio; the model's records spli
 The first cut's figures (Run T on 48b3ed3), before the supply-step repair, are in
 doc/design_review.rst.
 
+### Revision C, first part: the trim step
+
+The specification asks for 0.5 % steps; revision B's step of 1/6 unit was 0.535-0.548 % of
+VREF. Five bits give 31 steps, and 16 %/31 = 0.516 % spans exactly +-8 %, so the step is held at
+0.513-0.52 % of VREF at the nominal code by an own row, trim_step, on a short bench
+(benches/trim_step.sp: VREF at codes 0 and 31, the nominal code from their line, then VREF
+there). The step stays 1/6 unit; R3 at the nominal code grew from 30.67 to 32 units, with R2a
+and R2b at 62 1/2 units and R1 at 6 (R2/R1 10.42, revision B 10.43), R4a and R4b at 21 and R3
+fixed at 29 1/2 units. Every current of the core falls by about 4 %. In Run C the step is
+0.515 % at tt (3.079-3.090 mV at the five corners from the trim rows' logs), the nominal part
+trims to code 15 (16 at skew_sf_hot), and the 100 samples use codes 10 to 26 of 0 to 31.
+doc/failures.md records the first resistor set, which missed the step.
+
+The rest of revision C, the amplifier's offset and a clean start-up, is not built: three
+attempts at a lower offset each broke the start-up (doc/failures.md), and both stay open in
+signoff/pending.
+
 The drawn blocks, each signed off alone (`signoff run signoff/cr_pnp8.toml` and
-`signoff run signoff/cr_res.toml`, SIGNOFF PASS on 69bca77):
+`signoff run signoff/cr_res.toml`, SIGNOFF PASS on 73a861e in Run C):
 
 | block | configuration | DRC, LVS | rows on the block alone | area |
 |---|---|---|---|---|
 | cr_pnp8, 1:8 pnp array and Q3 | signoff/cr_pnp8.toml | clean (KLayout and Magic), match | emitter drop Q1 against the Q2 group, and Q3 against Q1, each against separate kit devices (limits +-20 uV) | 1053.7 um2 |
-| cr_res, res_high_po array | signoff/cr_res.toml | clean (KLayout and Magic), match | resistor ratios against the unit counts, R4a/R2a and R4b/R4a included (limit 100 ppm) | 25922 um2 |
+| cr_res, res_high_po array | signoff/cr_res.toml | clean (KLayout and Magic), match | resistor ratios against the unit counts, R4a/R2a and R4b/R4a included (limit 100 ppm) | 26362 um2 |
 
 The planted layout fault (tests/faults/pnp8_strap_open.patch: one Q2 emitter strap left off in
 layout/cr_pnp8.tcl) is caught by LVS and by the cr_pnp8 row. Of the macro's four planted
@@ -150,13 +169,13 @@ by supply_step, and tests/faults/bias_m5_double.patch by tempco_curvature.
 ![Layout of cr_pnp8](doc/cr_pnp8_layout.png)
 ![Layout of cr_res](doc/cr_res_layout.png)
 
-Before trim, VREF at code 0 spreads by 2.06 % one sigma over the 20 samples at tt (2.03-2.09 %
-at the other corners) around 0.549 V, and the nominal part trims to code 14 at every corner;
-the samples use codes 9 to 24. Most of the spread is the amplifier's input offset (1.15-1.19 mV
-one sigma in the amp_offset bench), which reaches VREF at code 0 with a gain of 8.2 (8.9 at the
-nominal code). VREF at code 31 is 1.180 times VREF at code 0, so a part stays in range while its
-untrimmed VREF lies between 8.4 % below and 8.1 % above the nominal part's (the trim table in
-doc/datasheet.md). The model's records (`make model-records` on fe0589b, doc/model_records.md)
+Before trim, VREF at code 0 spreads by 2.12 % one sigma over the 20 samples at tt (2.09-2.15 %
+at the other corners) around 0.547 V in Run C, and the nominal part trims to code 15 (16 at
+skew_sf_hot); the samples use codes 10 to 26. Most of the spread is the amplifier's input offset
+(1.15-1.19 mV one sigma in the amp_offset bench), which reaches VREF with a gain of about 9.
+VREF at code 31 is 1.173 times VREF at code 0 at tt. The model's records, the trim table and the
+figures below from them are revision B's (R2 60 units, R3 fixed 28 1/3) and were not rerun with
+the trim step's resistor values. The model's records (`make model-records` on fe0589b, doc/model_records.md)
 trim all of 1,000 parts a corner in range, at codes 3 to 27, with an untrimmed sigma of
 1.90-2.04 % and a trimmed tempco of 27.8-32.8 ppm/C at worst, of which about three quarters is
 slope (half of that the amplifier's offset) and one quarter curvature. The 20 transistor samples
@@ -236,13 +255,14 @@ paragraph was written after those runs; no other file changed since 8cf13f9.
 
 ## Trim
 
-The code k = TRIM4..TRIM0 adds k steps of 1/6 unit (0.54 % of nominal R3) to R3, so VREF rises
-with k; k = 0 is 7.5 % under nominal and k = 31 is 9.1 % over. Production trim measures VREF at
+The code k = TRIM4..TRIM0 adds k steps of 1/6 unit (0.515 % of nominal R3) to R3, so VREF rises
+with k; at tt in Run C, k = 0 is 7.9 % under 0.600 V and k = 31 is 8.1 % over. Production trim measures VREF at
 27 C and 1.8 V at codes 0 and 31 with a meter of at least 5 GOhm and at most 0.1 nA leakage,
 predicts the code from the step with the switches' on-resistance, measures the codes either
 side, and keeps the closest. A closed switch leaves its on-resistance in R3, so each set bit is
 a little short of binary. Revision A's step was 1/8 unit (0.5 %); the higher error gain of
-revision B needed the wider range (doc/failures.md).
+revision B needed the wider range of 1/6 unit (0.54 %), and revision C keeps 1/6 unit with a
+longer R3, R2 and R1 for 0.515 % (doc/failures.md).
 
 ## Model
 
@@ -265,9 +285,10 @@ Q3's emitter current at V_C, and the R4 currents join the node equations of A an
 The model bench (`signoff sim signoff/cacheref.toml model --corner C`) trims the macro with the
 product procedure at 27 C and 1.8 V, sweeps it at the corner's supply from -20 to 85 C, runs the
 blocks until the levels hold, and compares the model with the macro at the code that the macro
-chose. The figures below are from the model bench's logs in Run B (69bca77) above
-(extracted cr_pnp8 and cr_res; `signoff sim signoff/cacheref.toml model --corner C` gives the
-same one corner at a time):
+chose. The figures below are from the model bench's logs in Run B (69bca77, revision B's
+resistor values; extracted cr_pnp8 and cr_res). In Run C, with the trim step's resistor values,
+the largest difference is 0.0012-0.0018 mV at the five corners (the results table); the rest of
+the table was not rerun:
 
 | figure | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot |
 |---|---|---|---|---|---|

@@ -1,12 +1,16 @@
 # cacheref datasheet
 
 cacheref is a 0.600 V current-mode bandgap reference (Banba topology), a hard macro on the
-1.8 V devices of sky130A. It draws about 3.9 uA from a 1.62-1.98 V supply, works from -20 to
+1.8 V devices of sky130A. It draws about 3.7 uA from a 1.62-1.98 V supply, works from -20 to
 85 C into a 2 pF load and is trimmed once at 27 C with a 5-bit code on static pins. It is meant
 for the retention regulator of SRAM caches that stay on while the cores sleep, so it has no
 enable pin and starts by itself from any supply ramp. This datasheet is for revision B, whose
 core is curvature-corrected (a third pnp Q3 on a flat bias and R4a, R4b from A and B to its
-emitter); revision A's figures are kept in the section Revision history.
+emitter), with the trim step of revision C (0.515 %, R2, R1 and R3 longer). Run C
+(`signoff run signoff/cacheref.toml` on 73a861e) is the sign-off of this circuit; the curves,
+the trim table, the untrimmed spread and the model's records below come from revision B's
+resistor values (Run B, Run D and the records on 69bca77, 22e7b2d and fe0589b) and were not
+rerun, so each names its run. Revision A's figures are kept in the section Revision history.
 
 All figures below are simulations in ngspice. None comes from silicon.
 
@@ -35,9 +39,13 @@ off or driven from fuses or retention flops. Levels between the rails were not s
 
 ## Electrical characteristics
 
-The figures come from two runs on the same circuit (no file under xschem/, spice/ or layout/
-differs between them):
+The figures come from three runs. Run C is this circuit; Runs B and D are revision B's, whose
+resistors differ (R2 60 units, R1 5.75, R3 fixed 28 1/3), and give the rows and curves that were
+not rerun, each marked with its run:
 
+- **Run C**: `signoff run` on every configuration on commit 73a861e (SIGNOFF OPEN, only the own
+  row startup_margin open; cr_pnp8 and cr_res SIGNOFF PASS). Five corners, the trim rows with 20
+  fixed-seed mismatch samples at each corner, the other rows the nominal part at each corner.
 - **Run B**: `signoff run signoff/cacheref.toml` on commit 69bca77 (SIGNOFF OPEN, only the own
   row startup_margin open). Five corners. The trim rows use 20 fixed-seed mismatch samples at
   each corner, the other rows the nominal part at each corner. The model's figures are from
@@ -50,7 +58,7 @@ differs between them):
 
 Revision A's figures (Runs U and D on d01877b and f7c50bc) are in the section Revision history.
 
-In both runs cr_pnp8 and cr_res ran extracted from their layouts (capacitance only), and
+In every run cr_pnp8 and cr_res ran extracted from their layouts (capacitance only), and
 cr_mirror, cr_amp, cr_trim, cr_startup and cr_filter ran from their schematics with estimated
 wire loads. That is the source of every figure here (signoff prints such figures as "on the
 schematic", since some blocks are schematics). The
@@ -61,20 +69,20 @@ mismatch samples of each corner where the row has them.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| supply current | after a 10 us ramp, code 16 | 3.52 (slow_cold) | 3.88 | 4.38 (fast_hot) | uA | D, supply bench |
-| VREF, trimmed | 27 C, 1.62-1.98 V, after one trim at 1.8 V, 100 parts | 0.5985 | 0.6003 | 0.6019 | V | B, trim bench logs |
-| VREF error, trimmed | as above, worst of each part | | 0.061 | 0.312 (skew_fs_cold) | % | B, trimmed_accuracy |
-| tempco, trimmed (box, -20 to 85 C) | trim at 27 C, 100 parts | 7.6 | 6.38 (nominal part) | 49.2 (slow_cold) | ppm/C | B, trimmed_tempco, tempco_curvature |
-| PSRR | worst from 1 Hz to 1 kHz | 48.3 (slow_cold) | 50.6 | 51.9 (fast_hot) | dB | B, psrr (D gives the same) |
+| supply current | after a 10 us ramp, code 16 | 3.52 (slow_cold, D) | 3.72 | 4.38 (fast_hot, D) | uA | C (typ), D (min, max), supply bench |
+| VREF, trimmed | 27 C, 1.62-1.98 V, after one trim at 1.8 V, 100 parts | 0.5986 | 0.5994 | 0.6018 | V | C, trim bench logs |
+| VREF error, trimmed | as above, worst of each part | | 0.116 | 0.303 (skew_sf_hot) | % | C, trimmed_accuracy |
+| tempco, trimmed (box, -20 to 85 C) | trim at 27 C, 100 parts | 6.1 | 6.64 (nominal part) | 53.4 (slow_cold) | ppm/C | C, trimmed_tempco, tempco_curvature |
+| PSRR | worst from 1 Hz to 1 kHz | 48.0 (slow_cold) | 50.2 | 51.5 (fast_hot) | dB | C, psrr |
 | PSRR | at 10 kHz | 30.1 (slow_cold) | 31.9 | 32.8 (fast_hot) | dB | D, psrr_curve |
 | PSRR | worst from 1 Hz to 1 MHz, found at 28-40 kHz | 26.0 (skew_fs_cold) | 26.9 | 26.9 | dB | D, psrr_curve |
-| VREF change on a supply step | 100 mV, 1 us edges, down and up where 1.62-1.98 V allows, code 16 | 0.52 (skew_sf_hot) | 0.54 | 0.58 (skew_fs_cold) | % | B, supply_step |
-| start-up time | VREF within 1 % of final after VDD reaches 1.62 V; ramps of 1 us, 10 us and 1 ms; -20 and 85 C | 0 | 102.2 | 131.2 (slow_cold, -20 C, 1 us) | us | B, startup |
-| output noise density | at 1 kHz | 2.91 (skew_fs_cold) | 3.33 | 4.11 (skew_sf_hot) | uV/rtHz | B, noise (D gives the same) |
+| VREF change on a supply step | 100 mV, 1 us edges, down and up where 1.62-1.98 V allows, code 16 | 0.53 (skew_sf_hot) | 0.55 | 0.59 (skew_fs_cold) | % | C, supply_step |
+| start-up time | VREF within 1 % of final after VDD reaches 1.62 V; ramps of 1 us, 10 us and 1 ms; -20 and 85 C | 0 | 104.8 | 134.0 (slow_cold, -20 C, 1 us) | us | C, startup |
+| output noise density | at 1 kHz | 2.97 (skew_fs_cold) | 3.41 | 4.20 (skew_sf_hot) | uV/rtHz | C, noise |
 | output noise | 10 Hz to 100 kHz, rms | 386 (slow_cold) | 452 | 537 (fast_hot) | uV | D, noise_curve |
-| phase margin of the loop | Tian probe at the mirror gate | 64.7 (fast_hot) | 67.7 | 71.3 (slow_cold) | deg | B, loop |
-| unity-gain frequency of the loop | | 31.5 (skew_sf_hot) | 39.3 | 46.3 (skew_fs_cold) | kHz | B, loop |
-| trim step | tt, codes 1 to 31 | 3.21 | 3.23 | 3.29 | mV | D, trim_table |
+| phase margin of the loop | Tian probe at the mirror gate | 64.7 (fast_hot) | 67.6 | 71.2 (slow_cold) | deg | C, loop |
+| unity-gain frequency of the loop | | 30.5 (skew_sf_hot) | 38.0 | 44.9 (skew_fs_cold) | kHz | C, loop |
+| trim step | (VREF(31) - VREF(0)) / 31, 27 C, 1.8 V | 3.079 (skew_sf_hot) | 3.088 | 3.090 (slow_cold) | mV | C, trim bench logs; 0.515 % of VREF at tt, trim_step |
 | trim switch on-resistance | -20 and 85 C | 16.9 | | 34.4 (slow_cold, 85 C) | Ohm | B, trim_switch_ron |
 
 The tempco's typical is the nominal part at tt (own row tempco_curvature, at most 8 ppm/C, and
@@ -130,12 +138,17 @@ trimmed at 27 C. The dashed grey curve is revision A's nominal part at tt, from
 
 ## Trim
 
-The code k adds k steps of 1/6 of a resistor unit (0.54 % of nominal R3) to R3. Each bit's
+The code k adds k steps of 1/6 of a resistor unit (0.515 % of nominal R3) to R3. Each bit's
 segment (1/6, 1/3, 2/3, 4/3 and 8/3 unit, groups of units in parallel and in series) is shorted
 by an NMOS switch while the bit is low. A closed switch leaves its on-resistance in R3, so each
-set bit adds a little less than its binary weight, and the steps lie between about 3.21 mV and
-3.29 mV. Every step is positive, so the code is monotonic. Revision A's step was 1/8 unit
-(0.5 %, about 3.0 mV); the higher error gain of revision B needed the wider range.
+set bit adds a little less than its binary weight. In Run C the step from code 0 to 31 is
+3.079-3.090 mV at the five corners, 0.515 % of VREF at the nominal code at tt (own row
+trim_step, 0.513-0.52 %), so 31 steps span 16 % of VREF; the nominal part trims to code 15 (16
+at skew_sf_hot) and the 100 samples to codes 10-26. Revision A's step was 1/8 unit (0.5 %,
+about 3.0 mV), revision B's 1/6 unit with R3 at 30.67 units at the nominal code (0.54 %, 3.21-3.29
+mV); revision C keeps 1/6 unit with R3 at 32 units there, and R2 and R1 lengthened to match.
+
+The table below is revision B's (R3 fixed at 28 1/3 units) and was not rerun.
 
 Trim table of the nominal part at tt (27 C, 1.8 V, the tester's meter on VREF), Run D,
 `signoff sim signoff/cacheref.toml trim_table --corner tt` on 22e7b2d. Each code is a
@@ -177,7 +190,7 @@ VREF at the code below.
 | 30 | 3.225 | 0.65170 |
 | 31 | 3.206 | 0.65491 |
 
-The nominal part trims to code 14 (0.60009 V). VREF(31) is 1.180 times VREF(0), so a part
+In revision B the nominal part trimmed to code 14 (0.60009 V). VREF(31) is 1.180 times VREF(0), so a part
 trims in range while its VREF at code 0 lies between 0.508 V and 0.600 V, that is 8.4 % below
 to 8.1 % above the nominal part's 0.5549 V.
 
@@ -234,10 +247,10 @@ gain of 8.2 (8.9 at the nominal code; 6.1 in revision A), about 9.6-10 mV one si
 
 | part | area, um2 | source |
 |---|---|---|
-| cr_pnp8, 1:8 pnp array and Q3 | 1054 | drawn; `signoff run signoff/cr_pnp8.toml` on 69bca77, cr_pnp8.area_um2 |
-| cr_res, resistor array with R4a, R4b and the trim segments | 25922 | drawn; `signoff run signoff/cr_res.toml` on 69bca77, cr_res.area_um2 |
+| cr_pnp8, 1:8 pnp array and Q3 | 1054 | drawn; `signoff run signoff/cr_pnp8.toml` on 73a861e (Run C), cr_pnp8.area_um2 |
+| cr_res, resistor array with R4a, R4b and the trim segments | 26362 | drawn; `signoff run signoff/cr_res.toml` on 73a861e (Run C), cr_res.area_um2 |
 | cr_mirror, cr_amp, cr_trim, cr_startup, cr_filter | about 20900 | estimate, not drawn |
-| macro | about 47900 (0.048 mm2) | sum, without top-level wiring and pin placement |
+| macro | about 48300 (0.048 mm2) | sum, without top-level wiring and pin placement |
 
 The estimate sums the device areas in the schematics' netlists (build/netlist/*.spice on
 69bca77) and allows for what a layout adds around them:
@@ -249,7 +262,8 @@ The estimate sums the device areas in the schematics' netlists (build/netlist/*.
 
 Revision B added M5 (200 um2 of gate) to cr_mirror, widened ND0-ND2 in cr_amp, and grew cr_res
 from 14621 um2 (160 strips) to 25922 um2 (235 strips: R4a and R4b, R2 at 60 units, the sixth-unit
-segments, and more metal 2 tracks). Revision A's macro estimate was about 0.036 mm2. The plan's
+segments, and more metal 2 tracks); revision C's trim step took it to 26362 um2 (239 strips: R2
+at 62 1/2 units, R1 at 6, R3 fixed at 29 1/2). Revision A's macro estimate was about 0.036 mm2. The plan's
 budget for the whole macro drawn is 0.045 mm2; at 0.048 mm2 the estimate is over it unless the
 MIM capacitors, which lie between metal 3 and metal 4, are placed over the transistors, which
 would save up to about 8500 um2. The estimate does not assume it.

@@ -370,3 +370,53 @@ copysign, so at tt the model bench stopped with "cr_res r4a: 0.02 V and -3.97e-0
 resistance": with Q3 at twice Q1's current density, C sits above A and B and R4 carries current
 out of C. Fix: the sign follows the voltage drop across the resistor, with a test for C above
 and below A and B (tests/test_model.py).
+
+## Revision C: the amplifier's offset against its start-up
+
+The aim was an input offset of at most 0.7 mV one sigma with the start-up intact. Each device's
+share was taken as its gate's sensitivity (a 1 mV source in series with the gate, through the
+amp_offset bench's solve) times its threshold sigma from the kit, A_VT / sqrt(W L) with A_VT of
+3.36 mV um (nfet_01v8), 5.46 (nfet_01v8_lvt), 5.86 (pfet_01v8) and 10.89 (pfet_01v8_lvt). On
+revision B at tt the shares are pair 0.43 mV, load N1/N2 0.73, PB 0.44, PC1/PC2 0.31, NR 0.87 and
+NX1/NX2 0.63, 1.46 mV together (40 samples of the amp_offset deck gave 1.38). In a stack the
+device at the drain carries about twice the share of the one at the source. Every run below was
+an ngspice deck with signoff's header in a scratch folder (not kept), on schematic blocks.
+
+1. The buffer's PMOS on a gate of their own, GB: a low-pass copy of GAMP through a chain of
+   eight W0.5/L20 NMOS with their gates on VDD, six W10/L10 PMOS as a capacitor to VDD, and an
+   NMOS from GAMP to GB that the start-up's sense closes while it is engaged. PB, PC1 and PC2
+   as six W2.8/L20 in series, NR and NX as eight regular W5.6/L14 in series, N1 and N2 as two
+   lvt W12/L20 in series. The shares added to 0.59 mV at tt and 0.60 at skew_fs_cold, 20
+   samples gave 0.55 mV, and the phase margin was 66.8-70.8 degrees at the five corners. The
+   start-up fell apart: 190-313 us on 14 hard cases (256 us at tt, -20 C, 1.62 V, 1 us ramp).
+   R carries some 16 pF of sink gates, so R, and K behind it, reach their levels 35-90 us after
+   the kick; until then the buffer is off and VREF overshoots to twice its value. A regular
+   NMOS load had been tried first and left 0.55-0.84 mV of systematic offset: its gate-source
+   voltage puts Y about 0.1 V above X, and the drain difference moves its current.
+2. Start-up aids inside the amplifier, driven by the sense: R pulled up through an NMOS
+   follower, K pulled down through a stack, S fed through a follower, and K made faster (PK
+   W40/L1, four times the current in PD and ND). 160-400 us, several cases never settling in
+   the bench's 400 us: R driven above its level makes NX drain X, N3 lets G go and the core
+   relaxes again.
+3. A smaller sink (four regular W4/L10 in series, R near 4 pF) with the bypass kept: 0.63 mV of
+   shares at tt, and the start-up bench at the five corners gave 108-197 us (197.0 us at
+   slow_cold, 85 C, 1 us ramp, against the locked 200); the start-up with an input error was
+   not run. Without the start-up's pull on B, or with a capacitor from VDD to the sense node,
+   184-402 us.
+
+The design keeps revision B's amplifier and start-up. The offset goal stays open in
+signoff/pending with these figures. Whatever takes the sink's offset down must also bring R and
+K to their levels within a few microseconds of the kick; the unchanged circuit started in
+130 us on the same 14 cases, 113 us without the pull on B.
+
+## Revision C: the trim step
+
+The first resistor set for the 0.515 % step scaled every resistor by 1.05 (R2 63 units, R1 6,
+R4 22) with R3 fixed at 29 3/4 units. On the schematic at tt the step came out at 0.511 %, under
+the 0.513 % floor, and the trimmed tempco at 12.4 ppm/C: R2/R1 at 10.5 against revision B's
+10.43 adds about 11 uV/K of PTAT to VREF. The step also came out 1 % under the ratio of the
+units, since code 0 keeps five switch resistances in R3 and the supply of M3 is not ideal. Fix:
+R2a and R2b at 62 1/2 units and R1 at 6 (R2/R1 = 10.42), R4 kept at 21 (22 gave 8.8 ppm/C),
+and R3 fixed at 29 1/2 units, which puts the nominal part at code 15 with a step of 0.515 %
+and 6.6 ppm/C (`signoff sim ... trim --corner tt --samples 0 --schematic` and the trim_step
+bench).
