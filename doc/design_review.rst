@@ -348,4 +348,5 @@ The runs named below:
      - moderate
      - Benches that only the datasheet reads stay make targets; the trim_step bench takes
        about 5 s.
-     - CI minutes of this landing in the README.
+     - CI on fresh clones of a432cdc, two at once on 8 cores: 1787 s and 1789 s, green (the
+       README); revision B's clones alone took 1011-1121 s.

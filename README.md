@@ -228,15 +228,14 @@ model's 1,000 parts a corner from block mismatch sigmas, trimmed), `make plots` 
 benches have [[bench]] entries in signoff/cacheref.toml that no row reads, and `signoff run`
 leaves such benches out, so CI does not run them.
 
-CI took 19 minutes (1121 s) on a fresh clone of 8cf13f9 with ../shared beside it and a fresh
-empty HOME, alone on this 8-core machine, and 17 minutes (1011 s) on a fresh clone of the same
-commit with nothing beside it, PDK unset and a fresh empty HOME, run after it; earlier clones
-of revision B took 1054-1079 s. Each gave SIGNOFF OPEN for the macro (only startup_margin
-open) and SIGNOFF PASS for cr_pnp8 and cr_res; without ../shared, signoff's lock check reads
-N/A. Revision A's CI took 29 minutes (1744 s) alone on the same cores: the trim bench's
-transient step went from 0.1 us to 0.5 us (the same VREF to 0.1 uV at every point of a tt
-trim), which halves the trim rows and the model bench, the two largest parts of CI. This
-paragraph was written after those runs; no other file changed since 8cf13f9.
+CI on fresh clones of a432cdc, each with a fresh empty HOME, passed in 30 minutes (1787 s) with
+../shared beside it and PDK set, and in 30 minutes (1789 s) with nothing beside it and PDK unset.
+The two ran at the same time on this 8-core machine, so each had about half the cores. Alone,
+revision B's clones took 17-19 minutes (1011-1121 s on 8cf13f9), and Run C's macro sign-off
+took 618 s of simulation. Each clone gave 405 tests passed, SIGNOFF OPEN for the macro (only
+startup_margin open) and SIGNOFF PASS for cr_pnp8 and cr_res; without ../shared, signoff's
+lock check reads N/A. This paragraph was written after those runs; no other file changed since
+a432cdc.
 
 ## Layout of the project
 
