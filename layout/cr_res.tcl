@@ -3,10 +3,10 @@
 # Metal1 stubs take each strip end to a metal2 track above (N) or below (S) the row.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cr_res.tcl
 
-# Strip codes: a R2a, b R2b, c R4a, d R4b, r R3, 1 R1 series unit, 2 R1 pair, 4 R1 quad,
-# k RS4 series unit, K and L RS4 first and second triple, j RS3 series unit, J RS3 triple,
-# h and H RS2 first and second triple, g RS1 triple, f RS0 sextet, e R3's triple (its 1/3
-# unit), x dummy.
+# Strip codes: a R2a, b R2b, c R4a, d R4b, r R3, 1 R1, m and n R2a's and R2b's pair (their
+# 1/2 unit), k RS4 series unit, K and L RS4 first and second triple, j RS3 series unit, J RS3
+# triple, h and H RS2 first and second triple, g RS1 triple, f RS0 sextet, e R3's pair (its
+# 1/2 unit), x dummy.
 # Each resistor of scripts/gen_res.py is a chain: the side of its first strip end (N or S),
 # then its nets and codes in turn. A series code is one group a strip; a parallel code, all
 # its strips one group. A chain turns at each group and takes its strips left to right.
