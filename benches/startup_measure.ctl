@@ -1,7 +1,8 @@
 * Start-up settling, read inside a .control block after the transient. The deck leaves
 * su_vdd, su_vref and su_r1 (the drop across R1) in the transient plot and sets the
 * variable su_final to VREF of a checked working-state DC point at the same conditions.
-* Written so that a missing or NaN value lands in the error branch. The working-state bars
+* Also prints VREF's overshoot once VDD is in range (overshoot_pct, 0 when it never passes the
+* final value). Written so that a missing or NaN value lands in the error branch. The working-state bars
 * are those of working.ctl (VREF at least 0.45 V, R1 at least 40 mV).
 let su_vfinal = $su_final
 let su_band = 0.01*su_vfinal
@@ -28,6 +29,11 @@ if su_ok eq 1
   let su_dt = su_tset - su_tvdd
   let settle_us = 1e6*abs(su_dt)*(su_dt gt 0)
   print settle_us
+* overshoot: VREF's highest point once VDD is in range, above the final value, in % of it
+  let su_peak = vecmax(su_vref*(su_t ge su_tvdd))
+  let su_over = 100*(su_peak - su_vfinal)/su_vfinal
+  let overshoot_pct = su_over*(su_over gt 0)
+  print overshoot_pct
 else
   echo "Circuit failed: no settled start-up: VDD top $&su_vtop V, VREF end $&su_vend V against $&su_vfinal V, R1 drop $&su_r1end V"
 end

@@ -404,10 +404,48 @@ an ngspice deck with signoff's header in a scratch folder (not kept), on schemat
    not run. Without the start-up's pull on B, or with a capacitor from VDD to the sense node,
    184-402 us.
 
-The design keeps revision B's amplifier and start-up. The offset goal stays open in
-signoff/pending with these figures. Whatever takes the sink's offset down must also bring R and
+After this first round the design kept revision B's amplifier and start-up. Whatever takes the sink's offset down must also bring R and
 K to their levels within a few microseconds of the kick; the unchanged circuit started in
 130 us on the same 14 cases, 113 us without the pull on B.
+
+## Revision C: the offset and the start-up together, second round
+
+The first round (above) showed that the sink's gate capacitance on R delays R and K. The second
+round measured the start-up mechanism on waveforms (G, S, K, X, R, SU, A, B, Y, TAIL and VREF
+through a 1 us ramp, `signoff sim ... startup` decks rerun with their nodes written out, in a
+scratch folder not kept) and the offset by the same gate-sensitivity split, on schematic blocks.
+Revision B's start-up at slow_cold (134 us) waits on K: PK's W80/L2 gate (about 1.4 pF) comes
+down on the 5-8 nA of ND0-ND2 from 35 to 95 us after the ramp, and PK stays off until then.
+The attempts that failed, in order:
+
+4. The buffer's currents at a quarter of revision B's (PB and PC as eight W1/L20 in series),
+   an lvt load of two W12/L20 in series and a pair of twice the area: 0.58 mV of shares at tt,
+   but the loop oscillated at the cold corners (UGB 310-340 kHz, phase margin -18 degrees at
+   slow_cold and skew_fs_cold) and the start-up relaxed for the bench's whole 400 us.
+5. N3 made small and PK made small (W4/L1), with the S feed FS and a pull-down on K (KS, gate
+   SU): the feed and the pull-down together pass a large current from VDD through S and PK
+   into X, N3 drives G to VSS and VREF overshoots to 1.5 V; the core then collapses on release.
+   A pull-down on K with the feed failed at every later try as well (118-345 us, or no start).
+6. A pull-up on R during the kick (an NMOS follower from VDD, gate SU): the DC solution found a
+   second state with VREF at 0.40 V and the kick half on; R driven up makes NX drain X, against
+   the start-up. Sensing A instead of VREF found a stuck state at VREF 0.14 V.
+7. A pair of twice the area (or 1.25 times) with the lvt load: its gate-to-tail capacitance
+   (about 20 pF a side at revision B's size, since the wells sit on TAIL) keeps TAIL under the
+   inputs for tens of us after the core jumps, the pair is cut off, X floats up and the core
+   overshoots; 112-134 us at skew_fs_cold.
+8. A deliberate imbalance (NX 10 % above PC, N2 7 % under N1) so that X falls when the pair is
+   cut off: the start-up held, but the loop gain fell from 47 to 25 dB, since PC's and NX's
+   paths from GAMP to X no longer cancel.
+9. ND as lvt W2/L20 on R (a regular diode now): the start-up held, but ND drew 0.32 uA, which
+   breaks the supply budget; ND regular W2/L20 left starts unsettled at slow_cold and
+   skew_sf_hot (159-278 us).
+10. The buffer at a third of the pair's tail (PB and PC as six W1/L20 in series), with the load
+   at W12 or W16: 0.56-0.61 mV of shares, but 102-103 us at slow_cold, 85 C, and with a
+   stronger kick some starts at skew_sf_hot never settled.
+
+What was kept: the buffer at half of revision B's current, a regular NMOS load and sink (Y and
+X now at a regular Vt, which gives the sink its headroom), a small N3 and PK, the S feed FS, a
+kick capacitor on SU and no B sink; see the amplifier section of the datasheet.
 
 ## Revision C: the trim step
 
