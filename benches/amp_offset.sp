@@ -4,12 +4,11 @@ cacheref cr_amp: input offset as the core loads it, one sample a run
 * revision B) with its drain at V_A (0.65 V), so that M4's tail current is the core's; M5's
 * drain C is held at V_A too. The offset is INP - INN at which stage 2 sinks exactly M0's
 * current and vg supplies nothing. Holding the gate breaks the loop from stage 2 through M4
-* back to the tail, which open on its own has two stable states. SU is at VSS: the start-up has
-* let go, as in the working state, and the S feed is off.
+* back to the tail, which open on its own has two stable states.
 .param va=0.65
 vsup vdd 0 dc {vdd}
 xmir vdd g a b vref tail c cr_mirror
-xdut inp inn tail g 0 vdd 0 cr_amp
+xdut inp inn tail g vdd 0 cr_amp
 vg g 0 dc 0.5
 vinn inn 0 dc {va}
 vos inp inn dc 0

@@ -20,11 +20,11 @@ cacheref start-up with an emulated amplifier input error
 .subckt cacheref_os VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 xmir VDD G A B VREF TAIL C cr_mirror
 vos BOS B dc {vos}
-xamp BOS A TAIL G SU VDD VSS cr_amp
+xamp BOS A TAIL G VDD VSS cr_amp
 xpnp A EB C VSS cr_pnp8
 xres A B C EB VREF S4 S3 S2 S1 S0 VSS cr_res
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4 S3 S2 S1 S0 VDD VSS cr_trim
-xsu VREF G SU VDD VSS cr_startup
+xsu VREF G B VDD VSS cr_startup
 xfilt VREF VSS cr_filter
 xwire G G TAIL VSS cacheref_wires
 .ends

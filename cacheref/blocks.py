@@ -69,8 +69,8 @@ hm3 hm3o 0 vm3 1e9
 hm5 hm5o 0 vm5 1e9
 
 * cr_amp as the core loads it: INN at V_A, INP an offset above it, TAIL fed with M4's current,
-* GAMP held at the mirror gate's level (vag carries stage 2's current); SU at VSS, the working state
-xamp ap an at ag 0 vdd 0 cr_amp
+* GAMP held at the mirror gate's level (vag carries stage 2's current)
+xamp ap an at ag vdd 0 cr_amp
 van an 0 dc 0.6
 vaos ap an dc 0 ac 0
 iat vdd at dc 0.3u

@@ -304,7 +304,11 @@ The runs named below:
      - Not built. Three attempts (doc/failures.md, "Revision C: the amplifier's offset against
        its start-up") put the buffer's PMOS on a filtered gate of their own with larger sinks
        and load and reached 0.59-0.63 mV of shares at tt, but each broke the start-up (up to
-       197-400 us). Revision B's amplifier stays.
+       197-400 us). A second round of eight ("... second round") lowered the buffer's current
+       instead and used a regular NMOS load and sink: its best, 08a54e8, gave 0.597-0.644 mV
+       over 100 samples a corner (amp_offset bench, schematic), but its start-up relaxed on
+       some mismatch samples at fast_hot in ``make signoff`` on 08a54e8, and it was taken back
+       out. Revision B's amplifier stays.
      - Open in signoff/pending (revC/offset). The split of revision B's 1.46 mV by device
        group is in the failure note; the amp_offset bench (no row reads it) gives the sigma.
    * - U2. A sink in strong inversion does not fit under X at fast_hot, and a larger sink puts
@@ -318,7 +322,10 @@ The runs named below:
        76-131 us; brown-out and stalled supplies recover in up to 88 and 125 us.
      - serious
      - Not built. The attempts fed S through the buffer's source during the kick, pulled K and
-       R, and charged the sense node from VDD; none settled faster on every case.
+       R, and charged the sense node from VDD; none settled faster on every case. The second
+       round's S feed (an NMOS from VDD to S on the sense) with a small PK and N3 started in
+       61-90 us at the five corners, but not on every mismatch sample at fast_hot. The start-up
+       bench now prints the overshoot (tests/test_startup_bench.py has its known answers).
      - startup_margin stays open in signoff/pending with Run C's figure; the overshoot
        figure and the recovery curves are listed there too (revC/startup).
    * - U4. Once a leaf cell is drawn, planted faults that patch only its schematic no longer

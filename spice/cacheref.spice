@@ -2,16 +2,15 @@
 
 * Revision B, curvature-corrected: Q3 (cr_pnp8) on C, biased by M5 (cr_mirror), and R4a, R4b
 * (cr_res) from A and B to C.
-* Revision C: SU, the start-up's kick (high while VREF is low), also drives the S feed FS in cr_amp.
 * Core with the loop open at the mirror gate: GAMP is the amplifier's stage-2 output,
 * GMIR the gate of the PMOS mirror. The macro joins them; the loop bench probes between.
 .subckt cacheref_core VDD VSS VREF GAMP GMIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 xmir VDD GMIR A B VREF TAIL C cr_mirror
-xamp B A TAIL GAMP SU VDD VSS cr_amp
+xamp B A TAIL GAMP VDD VSS cr_amp
 xpnp A EB C VSS cr_pnp8
 xres A B C EB VREF S4 S3 S2 S1 S0 VSS cr_res
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4 S3 S2 S1 S0 VDD VSS cr_trim
-xsu VREF GMIR SU VDD VSS cr_startup
+xsu VREF GMIR B VDD VSS cr_startup
 xfilt VREF VSS cr_filter
 xwire GMIR GAMP TAIL VSS cacheref_wires
 .ends

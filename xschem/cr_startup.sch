@@ -6,7 +6,7 @@ S {}
 E {}
 C {ipin.sym} -200 -500 0 0 {name=p1 lab=VREF}
 C {iopin.sym} -200 -470 0 0 {name=p2 lab=GMIR}
-C {opin.sym} -200 -440 0 0 {name=p5 lab=SU}
+C {iopin.sym} -200 -440 0 0 {name=p5 lab=B}
 C {iopin.sym} -200 -410 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -200 -380 0 0 {name=p4 lab=VSS}
 T {Pull-up: 12 x W0.42/L20 with gates at VSS, 25-76 nA.
@@ -306,15 +306,15 @@ C {lab_pin.sym} 720 -130 0 1 {name=lpd3d lab=D2}
 C {lab_pin.sym} 680 -100 0 0 {name=lpd3g lab=SU}
 C {lab_pin.sym} 720 -100 0 1 {name=lpd3b lab=VSS}
 C {lab_pin.sym} 720 -70 0 1 {name=lpd3s lab=VSS}
-T {Kick cap: W10/L10 regular PMOS, gate on SU, source, drain and
-well on VDD, about 0.9 pF. On a fast supply ramp it lifts SU at once
-(to about two thirds of VDD), where the pull-up alone took 7-12 us.
-No B sink (revision B's MSB): with the S feed in cr_amp the core
-no longer collapses on release, and without it the kick overdrives
-the core less.} 960 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=CUP
-W=10
-L=10
+T {B sink: W0.5/L20 from B, on with the pull-down. It pulls INP
+under INN, so the amplifier itself raises its stage-2 gate while the
+start-up holds, and has taken over the current when SU lets go.
+Without it the core collapsed on release and re-fired for up to
+200 us at ff, -20 C. 1.0-2.5 uA with SU at VDD and B at 0.3 V;
+off (pA) in the working state.} 960 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MSB
+W=0.5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,10 +323,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -230 0 1 {name=lcus lab=VDD}
-C {lab_pin.sym} 880 -200 0 0 {name=lcug lab=SU}
-C {lab_pin.sym} 920 -200 0 1 {name=lcub lab=VDD}
-C {lab_pin.sym} 920 -170 0 1 {name=lcud lab=VDD}
+C {lab_pin.sym} 920 -230 0 1 {name=lsbd lab=B}
+C {lab_pin.sym} 880 -200 0 0 {name=lsbg lab=SU}
+C {lab_pin.sym} 920 -200 0 1 {name=lsbb lab=VSS}
+C {lab_pin.sym} 920 -170 0 1 {name=lsbs lab=VSS}

@@ -146,9 +146,13 @@ fixed at 29 1/2 units. Every current of the core falls by about 4 %. In Run C th
 trims to code 15 (16 at skew_sf_hot), and the 100 samples use codes 10 to 26 of 0 to 31.
 doc/failures.md records the first resistor set, which missed the step.
 
-The rest of revision C, the amplifier's offset and a clean start-up, is not built: three
-attempts at a lower offset each broke the start-up (doc/failures.md), and both stay open in
-signoff/pending.
+The rest of revision C, the amplifier's offset and a clean start-up, is not built: eleven
+attempts are recorded in doc/failures.md. The best of them (commit 08a54e8: the buffer of the
+compensation at half current, a regular NMOS load and sink, an S feed during the kick) reached
+0.60-0.64 mV of input offset one sigma over 100 samples a corner and started in 61-90 us, but
+some mismatch samples at fast_hot ended their start-up in a relaxation cycle in the trim bench
+and its nominal part trimmed to 8.47 ppm/C, so it was taken back out. Both stay open in
+signoff/pending. The start-up bench now also prints VREF's overshoot once VDD is in range.
 
 The drawn blocks, each signed off alone (`signoff run signoff/cr_pnp8.toml` and
 `signoff run signoff/cr_res.toml`, SIGNOFF PASS on 73a861e in Run C):

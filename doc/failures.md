@@ -443,9 +443,32 @@ The attempts that failed, in order:
    at W12 or W16: 0.56-0.61 mV of shares, but 102-103 us at slow_cold, 85 C, and with a
    stronger kick some starts at skew_sf_hot never settled.
 
-What was kept: the buffer at half of revision B's current, a regular NMOS load and sink (Y and
-X now at a regular Vt, which gives the sink its headroom), a small N3 and PK, the S feed FS, a
-kick capacitor on SU and no B sink; see the amplifier section of the datasheet.
+11. The best of the round, committed as 08a54e8 and taken back out: the buffer at half of
+   revision B's current (PB and PC as four W1/L20 in series), a regular NMOS load (W12/L20)
+   and sink (2 x W2/L20), so that Y and X sit at a regular threshold and the sink has 0.43 V of
+   VDS at fast_hot against 0.08 V of saturation, N3 W12/L5, PK W4/L1, PD W0.42/L4, ND a regular
+   W4/L20 (0.14 uA), the S feed FS (lvt W2/L1 from VDD, gate SU), a W10/L10 PMOS capacitor from
+   VDD to SU, and no B sink. On the schematic blocks: input offset 0.597-0.644 mV one sigma over
+   100 samples a corner (`signoff sim ... amp_offset --samples 100`; shares 0.62-0.66 mV, the
+   pair 0.43 of it), phase margin 66-83 degrees, loop gain 43-49 dB, start-up 61-90 us at the
+   five corners, and `make crossings` on 08a54e8 gave start-up at most 90.4 us, supply at most
+   4.49 uA and PSRR at least 47.6 dB (fs, 1.62 V, 85 C). `make signoff` on 08a54e8 failed:
+   at fast_hot 8 of the 100 trim-bench transients of the 20 samples (1.98 V, 27 and 85 C) ended
+   in a relaxation cycle, VREF still moving by 0.46-0.60 V after 300 us, so the three trim rows
+   had no value there; and the nominal part at tt trimmed to 8.47 ppm/C against tempco_curvature's
+   8, since the amplifier's systematic offset now moves by +0.033 mV from -20 to 85 C. N3 at
+   W14 brought the tempco to 6.28 ppm/C; the B sink restored cut the relaxing samples at fast_hot
+   from 2 to none of 20, but one sample still moved by 12 uV after 300 us and one start-up at
+   fast_hot (-20 C, 10 us ramp, 1.98 V) did not settle; without the B sink and N3 at W14, 2 of 20
+   samples relaxed. One trimmed sample whose start-up ends in a cycle is a failed part, so the
+   design went back to revision B's amplifier and start-up.
+
+What the round leaves for the next: the offset side is solved by current ratio and a regular
+load, not by area (the pair's gate-to-tail capacitance and the sink's gate capacitance both slow
+the start-up); the start-up side needs the core not to collapse after the kick at fast_hot with
+mismatch, which the B sink and the S feed together did not yet give on every sample. The
+start-up bench now prints VREF's overshoot once VDD is in range (overshoot_pct); on the
+waveforms rerun in this round, after 1 us ramps, VREF overshot by 41-119 %.
 
 ## Revision C: the trim step
 
