@@ -356,4 +356,6 @@ The runs named below:
      - Benches that only the datasheet reads stay make targets; the trim_step bench takes
        about 5 s.
      - CI on fresh clones of a432cdc, two at once on 8 cores: 1787 s and 1789 s, green (the
-       README); revision B's clones alone took 1011-1121 s.
+       README); revision B's clones alone took 1011-1121 s. On 2b7facc: 780 s alone with
+       ../shared beside it, and 1941 s and 1957 s two at once (with and without ../shared,
+       PDK set and unset), green.

@@ -232,14 +232,13 @@ model's 1,000 parts a corner from block mismatch sigmas, trimmed), `make plots` 
 benches have [[bench]] entries in signoff/cacheref.toml that no row reads, and `signoff run`
 leaves such benches out, so CI does not run them.
 
-CI on fresh clones of a432cdc, each with a fresh empty HOME, passed in 30 minutes (1787 s) with
-../shared beside it and PDK set, and in 30 minutes (1789 s) with nothing beside it and PDK unset.
-The two ran at the same time on this 8-core machine, so each had about half the cores. Alone,
-revision B's clones took 17-19 minutes (1011-1121 s on 8cf13f9), and Run C's macro sign-off
-took 618 s of simulation. Each clone gave 405 tests passed, SIGNOFF OPEN for the macro (only
-startup_margin open) and SIGNOFF PASS for cr_pnp8 and cr_res; without ../shared, signoff's
-lock check reads N/A. This paragraph was written after those runs; no other file changed since
-a432cdc.
+CI on a fresh clone of 2b7facc with ../shared beside it, PDK set and a fresh empty HOME, alone
+on this 8-core machine, passed in 13 minutes (780 s). Two more fresh clones of 2b7facc, run at
+the same time on the same cores (so each had about half of them), passed in 32 minutes each:
+1941 s with ../shared beside it and PDK set, 1957 s with nothing beside it and PDK unset. Each
+clone gave 414 tests passed, SIGNOFF OPEN for the macro (only startup_margin open, 134.0 us)
+and SIGNOFF PASS for cr_pnp8 and cr_res; without ../shared, signoff's lock check reads N/A.
+This paragraph was written after those runs; no other file changed since 2b7facc.
 
 ## Layout of the project
 
