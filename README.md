@@ -149,9 +149,11 @@ doc/failures.md records the first resistor set, which missed the step.
 The rest of revision C, the amplifier's offset and a clean start-up, is not built: eleven
 attempts are recorded in doc/failures.md. The best of them (commit 08a54e8: the buffer of the
 compensation at half current, a regular NMOS load and sink, an S feed during the kick) reached
-0.60-0.64 mV of input offset one sigma over 100 samples a corner and started in 61-90 us, but
-some mismatch samples at fast_hot ended their start-up in a relaxation cycle in the trim bench
-and its nominal part trimmed to 8.47 ppm/C, so it was taken back out. Both stay open in
+0.60-0.64 mV of input offset one sigma over 100 samples a corner and started in 61-90 us (the
+amp_offset and startup benches through `signoff sim` on 08a54e8, schematic blocks), but in
+`make signoff` on 08a54e8 (cr_pnp8 and cr_res extracted, the other blocks schematic) some
+mismatch samples at fast_hot ended their start-up in a relaxation cycle in the trim bench and
+its nominal part trimmed to 8.47 ppm/C, so it was taken back out. Both stay open in
 signoff/pending. The start-up bench now also prints VREF's overshoot once VDD is in range.
 
 The drawn blocks, each signed off alone (`signoff run signoff/cr_pnp8.toml` and
@@ -238,7 +240,9 @@ the same time on the same cores (so each had about half of them), passed in 32 m
 1941 s with ../shared beside it and PDK set, 1957 s with nothing beside it and PDK unset. Each
 clone gave 414 tests passed, SIGNOFF OPEN for the macro (only startup_margin open, 134.0 us)
 and SIGNOFF PASS for cr_pnp8 and cr_res; without ../shared, signoff's lock check reads N/A.
-This paragraph was written after those runs; no other file changed since 2b7facc.
+The last code commit is 2b7facc; after it only the README and doc/design_review.rst changed.
+On 37d0059, a fresh clone with ../shared beside it, run alone as CI runs it, passed in 13
+minutes (791 s) with the same verdicts.
 
 ## Layout of the project
 
