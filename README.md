@@ -178,13 +178,16 @@ by supply_step, and tests/faults/bias_m5_double.patch by tempco_curvature.
 Before trim, VREF at code 0 spreads by 2.12 % one sigma over the 20 samples at tt (2.09-2.15 %
 at the other corners) around 0.547 V in Run C, and the nominal part trims to code 15 (16 at
 skew_sf_hot); the samples use codes 10 to 26. Most of the spread is the amplifier's input offset
-(1.15-1.19 mV one sigma in the amp_offset bench), which reaches VREF with a gain of about 9.
+(1.15-1.19 mV one sigma in the amp_offset bench on these 20 samples, which fall low: the
+sensitivity split gives 1.46 mV at tt), which reaches VREF with a gain of about 9.
 VREF at code 31 is 1.173 times VREF at code 0 at tt. The model's records, the trim table and the
 figures below from them are revision B's (R2 60 units, R3 fixed 28 1/3) and were not rerun with
 the trim step's resistor values. The model's records (`make model-records` on fe0589b, doc/model_records.md)
 trim all of 1,000 parts a corner in range, at codes 3 to 27, with an untrimmed sigma of
-1.90-2.04 % and a trimmed tempco of 27.8-32.8 ppm/C at worst, of which about three quarters is
-slope (half of that the amplifier's offset) and one quarter curvature. The 20 transistor samples
+1.90-2.04 %; their block sigmas come from the same 20 samples, which fall low on the amplifier's
+offset, so that spread and the share of parts in range are optimistic. They give a trimmed
+tempco of 27.8-32.8 ppm/C at worst, of which about three quarters is slope (half of that the
+amplifier's offset) and one quarter curvature. The 20 transistor samples
 reach 49.2 ppm/C: the model carries no drift of a mismatch with temperature, so its tempco tail
 is narrower than the transistors' (doc/datasheet.md, Model; signoff/pending, model/tempco_tail).
 

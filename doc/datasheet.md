@@ -197,7 +197,7 @@ to 8.1 % above the nominal part's 0.5549 V.
 ### Production trim
 
 Trim is done once, at 27 C and VDD = 1.8 V, with a meter of at least 5 GOhm input resistance
-and at most 0.1 nA leakage on VREF. A 10 MOhm meter reads about 6 % low and gives a wrong
+and at most 0.1 nA leakage on VREF. A 10 MOhm meter reads about 8 % low and gives a wrong
 code. The procedure is product code (cacheref/trim.py):
 
 1. Measure VREF at codes 0 and 31.
@@ -221,7 +221,9 @@ trimmed error was 0.312 % over 1.62, 1.8 and 1.98 V after the single trim at 1.8
 VREF at code 0 before trim, at 27 C and 1.8 V with the meter on, from the trim bench's logs
 (the first line of each sample's log), 20 mismatch samples at each corner, as
 `make datasheet-plots` computes it from `signoff sim signoff/cacheref.toml trim --samples 20`
-on 22e7b2d (the circuit and seeds of Run B, which gives the same codes).
+on 22e7b2d (the circuit and seeds of Run B, which gives the same codes). These 20 samples a
+corner fall low on the amplifier's offset (1.15-1.19 mV one sigma on them, 1.46 mV at tt by the
+sensitivity split), so the design's spread is wider than the table's.
 
 | corner | mean, V | one sigma, mV | one sigma, % | least, V | greatest, V | codes chosen | trimmed VREF at 27 C, V |
 |---|---|---|---|---|---|---|---|
@@ -238,10 +240,11 @@ The samples draw every device of the kit's mismatch model, so the spread holds t
 amplifier's offset, the mirror's ratio errors (M5 against M1 now among them), the resistor
 ratios and the pnp array together: the kit's combined models give pnp_05v5_W3p40L3p40 IS and
 BF mismatch, which the samples draw for each of the ten devices. The amplifier's input offset
-is 1.15-1.19 mV one sigma (the amp_offset bench over 20 samples a corner, doc/model_records.md;
-revision A's buffer gave 1.72 mV at its higher currents), and it reaches VREF at code 0 with a
-gain of 8.2 (8.9 at the nominal code; 6.1 in revision A), about 9.6-10 mV one sigma, most of the
-11.1-11.5 mV of the 20 samples. The split of the spread by source is in the Model section below.
+is 1.15-1.19 mV one sigma on these 20 samples a corner of the amp_offset bench, and 1.46 mV at
+tt by the sensitivity split (doc/model_records.md for the samples, doc/failures.md for the split;
+revision A's buffer gave 1.72 mV at its higher currents). It reaches VREF at code 0 with a gain
+of 8.2 (8.9 at the nominal code; 6.1 in revision A), about 9.6-10 mV one sigma on these samples,
+most of their 11.1-11.5 mV. The split of the spread by source is in the Model section below.
 
 ## Area
 
@@ -304,9 +307,11 @@ The figures below are from the model, not from transistors. They come from `make
 taken from 20 fixed-seed mismatch samples of its block run at each corner (amp_offset and mirror
 on the schematics, the resistor ratios and the pnp array's emitter drop on the extracted cr_res
 and cr_pnp8; Q3 against Q1 as 4/3 of the array's drop, correlated with it, as the kit draws each
-device's IS alone). The model then drew 1,000 parts a corner from those sigmas, at 27 C and
-1.8 V with the tester's meter, trimmed each with the product procedure, and swept each trimmed
-part over the trim bench's temperatures at the corner's supply.
+device's IS alone). The amplifier's sigma is thus the 1.15-1.19 mV of samples 1-20, which fall
+low (1.46 mV at tt by the sensitivity split), so the model's untrimmed spread and its share of
+parts that trim in range are optimistic. The model then drew 1,000 parts a corner from those
+sigmas, at 27 C and 1.8 V with the tester's meter, trimmed each with the product procedure, and
+swept each trimmed part over the trim bench's temperatures at the corner's supply.
 
 | figure (model, 1,000 parts a corner) | tt | slow_cold | fast_hot | skew_fs_cold | skew_sf_hot |
 |---|---|---|---|---|---|
@@ -322,9 +327,8 @@ part over the trim bench's temperatures at the corner's supply.
 | residual after trim, one sigma, % | 0.157 | 0.157 | 0.155 | 0.155 | 0.154 |
 | trimmed tempco, nominal part / median / worst, ppm/C | 6.38 / 8.1 / 27.8 | 5.93 / 8.2 / 28.0 | 7.50 / 8.6 / 30.9 | 5.20 / 7.2 / 29.9 | 8.72 / 9.5 / 32.8 |
 
-The 1,000 parts reach codes 3 and 27, so the range (0 to 31) keeps three to four codes of margin
-at each end. The split of the untrimmed spread by source, each source drawn alone on the same
-1,000 draws (tt; the other corners are within a few points, doc/model_records.md):
+The 1,000 parts reach codes 3 and 27. The split of the untrimmed spread by source, each source
+drawn alone on the same 1,000 draws (tt; the other corners are within a few points, doc/model_records.md):
 
 | source alone (model, tt) | one sigma at VREF, mV | share of the variance |
 |---|---|---|
