@@ -179,7 +179,8 @@ Before trim, VREF at code 0 spreads by 2.12 % one sigma over the 20 samples at t
 at the other corners) around 0.547 V in Run C, and the nominal part trims to code 15 (16 at
 skew_sf_hot); the samples use codes 10 to 26. Most of the spread is the amplifier's input offset
 (1.15-1.19 mV one sigma in the amp_offset bench on these 20 samples, which fall low: the
-sensitivity split gives 1.46 mV at tt), which reaches VREF with a gain of about 9.
+sensitivity split gives 1.46 mV at tt; both on the schematic amplifier, doc/datasheet.md,
+Untrimmed spread), which reaches VREF with a gain of about 9.
 VREF at code 31 is 1.173 times VREF at code 0 at tt. The model's records, the trim table and the
 figures below from them are revision B's (R2 60 units, R3 fixed 28 1/3) and were not rerun with
 the trim step's resistor values. The model's records (`make model-records` on fe0589b, doc/model_records.md)

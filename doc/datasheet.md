@@ -241,10 +241,12 @@ amplifier's offset, the mirror's ratio errors (M5 against M1 now among them), th
 ratios and the pnp array together: the kit's combined models give pnp_05v5_W3p40L3p40 IS and
 BF mismatch, which the samples draw for each of the ten devices. The amplifier's input offset
 is 1.15-1.19 mV one sigma on these 20 samples a corner of the amp_offset bench, and 1.46 mV at
-tt by the sensitivity split (doc/model_records.md for the samples, doc/failures.md for the split;
-revision A's buffer gave 1.72 mV at its higher currents). It reaches VREF at code 0 with a gain
-of 8.2 (8.9 at the nominal code; 6.1 in revision A), about 9.6-10 mV one sigma on these samples,
-most of their 11.1-11.5 mV. The split of the spread by source is in the Model section below.
+tt by the sensitivity split, both on the schematic amplifier (the samples from `make
+model-records` on fe0589b, doc/model_records.md; the split, each gate's sensitivity in that
+bench's solve times the kit's threshold sigma, in doc/failures.md, "Revision C: the amplifier's
+offset against its start-up"; revision A's buffer gave 1.72 mV at its higher currents). It
+reaches VREF at code 0 with a gain of 8.2 (8.9 at the nominal code; 6.1 in revision A), about
+9.6-10 mV one sigma on these samples, most of their 11.1-11.5 mV. The split of the spread by source is in the Model section below.
 
 ## Area
 
