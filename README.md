@@ -238,15 +238,14 @@ model's 1,000 parts a corner from block mismatch sigmas, trimmed), `make plots` 
 benches have [[bench]] entries in signoff/cacheref.toml that no row reads, and `signoff run`
 leaves such benches out, so CI does not run them.
 
-CI on a fresh clone of 2b7facc with ../shared beside it, PDK set and a fresh empty HOME, alone
-on this 8-core machine, passed in 13 minutes (780 s). Two more fresh clones of 2b7facc, run at
-the same time on the same cores (so each had about half of them), passed in 32 minutes each:
-1941 s with ../shared beside it and PDK set, 1957 s with nothing beside it and PDK unset. Each
-clone gave 414 tests passed, SIGNOFF OPEN for the macro (only startup_margin open, 134.0 us)
-and SIGNOFF PASS for cr_pnp8 and cr_res; without ../shared, signoff's lock check reads N/A.
-The last code commit is 2b7facc; after it only the README and doc/design_review.rst changed.
-On 37d0059, a fresh clone with ../shared beside it, run alone as CI runs it, passed in 13
-minutes (791 s) with the same verdicts.
+CI on fresh clones of 79a497f, each with a fresh empty HOME: alone on this 8-core machine, with
+../shared beside it and PDK set, it passed in 15 minutes (895 s). Two more fresh clones of
+79a497f, run at the same time on the same cores (so each had about half of them), passed in 28
+minutes each: 1679 s with ../shared beside it and PDK set, 1680 s with nothing beside it and
+PDK unset. Each clone gave 414 tests passed, SIGNOFF OPEN for the macro (only startup_margin
+open, 134.0 us) and SIGNOFF PASS for cr_pnp8 and cr_res; without ../shared, signoff's lock
+check reads N/A. The last code commit is 2b7facc; after it only the README, doc/datasheet.md
+and doc/design_review.rst changed.
 
 ## Layout of the project
 
